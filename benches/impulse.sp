@@ -1,0 +1,12 @@
+RIEVA impulse response of the whole filter
+.param pulse_height=0.15
+.include filter_fixture.spice
+
+.control
+save v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)
+tran 50n 5.28m 0 0.5u
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)
+.endc
+.end

@@ -1,0 +1,66 @@
+RIEVA settling of each integrator in a stretched integration phase
+.include ../spice/rieva.spice
+
+* copy a: int_bp under test, int_lp as its load
+xclock_a clk a_p1 a_p1b a_p1d a_p1db a_p2 a_p2b a_p2d a_p2db a_p2_out vdd 0 clockgen
+xbias_a iref_a a_vbp a_vbpc a_vbnc a_vbn vdd 0 bias
+xband_a in_a fb_a out_a a_bp_c2l vcm a_p1 a_p1b a_p1d a_p1db a_p2 a_p2b a_p2d a_p2db clear a_vbp a_vbpc a_vbnc a_vbn vdd 0 int_bp
+xband_bank_a a_bp_c2l out_a range_sel vdd 0 range_bank
+xlow_a out_a a_lp a_lp_c2l vcm a_p1 a_p1b a_p1d a_p1db a_p2 a_p2b a_p2d a_p2db clear a_vbp a_vbpc a_vbnc a_vbn vdd 0 int_lp
+xlow_bank_a a_lp_c2l a_lp range_sel vdd 0 range_bank
+cload_a out_a 0 0.5p
+cpad_a a_lp 0 0.1p
+csample_a a_p2_out 0 0.5p
+
+* copy b: int_lp under test, int_bp as its load
+xclock_b clk b_p1 b_p1b b_p1d b_p1db b_p2 b_p2b b_p2d b_p2db b_p2_out vdd 0 clockgen
+xbias_b iref_b b_vbp b_vbpc b_vbnc b_vbn vdd 0 bias
+xlow_b in_b out_b b_lp_c2l vcm b_p1 b_p1b b_p1d b_p1db b_p2 b_p2b b_p2d b_p2db clear b_vbp b_vbpc b_vbnc b_vbn vdd 0 int_lp
+xlow_bank_b b_lp_c2l out_b range_sel vdd 0 range_bank
+xband_b vcm out_b b_bp b_bp_c2l vcm b_p1 b_p1b b_p1d b_p1db b_p2 b_p2b b_p2d b_p2db clear b_vbp b_vbpc b_vbnc b_vbn vdd 0 int_bp
+xband_bank_b b_bp_c2l b_bp range_sel vdd 0 range_bank
+cload_b b_bp 0 0.5p
+cpad_b out_b 0 0.1p
+csample_b b_p2_out 0 0.5p
+
+* supply, references and virtual ground with its decoupling
+vsupply vdd 0 {vdd}
+iref_source_a vdd iref_a 100n
+iref_source_b vdd iref_b 100n
+vvcm vcm_source 0 {vcm}
+rvcm vcm_source vcm 10k
+xvcm_1 vcm 0 cap_cmim w=30u l=30u
+xvcm_2 vcm 0 cap_cmim w=30u l=30u
+xvcm_3 vcm 0 cap_cmim w=30u l=30u
+xvcm_4 vcm 0 cap_cmim w=30u l=30u
+vclear clear_source 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+rclear clear_source clear 1k
+vrange range_source 0 {range_sel*vdd}
+rrange range_source range_sel 1k
+
+* clock with p2 stretched at 162.5 us and 412.5 us, p1 at 275 us and 525 us
+* the windows open and close while the plain clock already has their level, so every edge stays 10 ns
+vclk_plain clk_plain 0 pulse(0 {vdd} 0 10n 10n 12.49u 25u)
+bclk clk_source 0 v = ((time > 170u && time < 220u) || (time > 420u && time < 470u)) ? 0 :
++ (((time > 280u && time < 330u) || (time > 530u && time < 580u)) ? {vdd} : v(clk_plain))
+rclk clk_source clk 1k
+
+* steps of 150 mV, aligned so that the charges of both branches add
+vin_a in_a_source 0 pwl(0 {vcm} 152u {vcm} 152.01u {vcm+0.15} 200u {vcm+0.15} 200.01u {vcm}
++ 402u {vcm} 402.01u {vcm-0.15} 450u {vcm-0.15} 450.01u {vcm})
+rin_a in_a_source in_a 10k
+vfb_a fb_a_source 0 pwl(0 {vcm} 155u {vcm} 155.01u {vcm-0.15} 230u {vcm-0.15} 230.01u {vcm}
++ 405u {vcm} 405.01u {vcm+0.15} 480u {vcm+0.15} 480.01u {vcm})
+rfb_a fb_a_source fb_a 10k
+vin_b in_b_source 0 pwl(0 {vcm} 265u {vcm} 265.01u {vcm+0.15} 300u {vcm+0.15} 300.01u {vcm}
++ 515u {vcm} 515.01u {vcm-0.15} 550u {vcm-0.15} 550.01u {vcm})
+rin_b in_b_source in_b 10k
+
+.control
+save v(out_a) v(a_p2) v(out_b) v(b_p1)
+tran 20n 600u 140u 0.2u
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt v(out_a) v(a_p2) v(out_b) v(b_p1)
+.endc
+.end

@@ -1,0 +1,12 @@
+RIEVA supply current
+.param pulse_height=0 range_sel=0
+.include filter_fixture.spice
+
+.control
+save i(vsupply)
+tran 50n 1m 0 0.5u
+meas tran idd_mean avg i(vsupply) from=0.5m to=1m
+let idd_ua = -idd_mean*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

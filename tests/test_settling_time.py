@@ -1,0 +1,103 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tools" / "settling_time.py"
+STEP = 20e-9
+
+
+def phase_and_output(time, windows, taus, steps, start=0.65):
+    """A phase that is high in each window, and an output that settles exponentially inside it."""
+    phase = np.zeros_like(time)
+    out = np.full_like(time, start)
+    level = start
+    for (opened, closed), tau, step in zip(windows, taus, steps):
+        inside = (time >= opened) & (time < closed)
+        phase[inside] = 1.2
+        out[inside] = level + step * (1 - np.exp(-(time[inside] - opened) / tau))
+        level += step
+        out[time >= closed] = level
+    return phase, out
+
+
+def write_case(path, bp_taus, lp_taus, bp_steps=(0.03, -0.03), lp_steps=(0.03, -0.03)):
+    time = np.arange(0, 400e-6, STEP)
+    bp_phase, bp_out = phase_and_output(time, [(20e-6, 80e-6), (220e-6, 280e-6)], bp_taus, bp_steps)
+    lp_phase, lp_out = phase_and_output(time, [(120e-6, 180e-6), (320e-6, 380e-6)], lp_taus, lp_steps)
+    header = "time v(out_a) v(a_p2) v(out_b) v(b_p1)"
+    np.savetxt(path, np.c_[time, bp_out, bp_phase, lp_out, lp_phase], header=header, comments="")
+    return path
+
+
+def run(path):
+    done = subprocess.run([sys.executable, str(SCRIPT), "--data", str(path)], capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    return done.returncode, {name: float(value) for name, value in figures.items()}, done.stderr
+
+
+def expected_us(tau):
+    return tau * np.log(1000) * 1e6
+
+
+@pytest.mark.parametrize("slow", ["bp_rise", "bp_fall", "lp_rise", "lp_fall"])
+def test_worst_is_the_slowest_phase_in_any_position(tmp_path, slow):
+    taus = {key: 0.5e-6 for key in ("bp_rise", "bp_fall", "lp_rise", "lp_fall")}
+    taus[slow] = 1.2e-6
+    path = write_case(tmp_path / "settling.txt", (taus["bp_rise"], taus["bp_fall"]), (taus["lp_rise"], taus["lp_fall"]))
+    code, figures, _ = run(path)
+    assert code == 0
+    assert figures["time_us"] == pytest.approx(expected_us(1.2e-6), abs=0.05)
+    assert figures[f"{slow}_us"] == pytest.approx(expected_us(1.2e-6), abs=0.05)
+    fast = next(key for key in taus if key != slow)
+    assert figures[f"{fast}_us"] == pytest.approx(expected_us(0.5e-6), abs=0.05)
+
+
+def test_falling_phase_first_is_read_as_a_fall(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (1e-6, 0.5e-6), (0.5e-6, 0.5e-6), bp_steps=(-0.03, 0.03))
+    code, figures, _ = run(path)
+    assert code == 0
+    assert figures["bp_fall_step_mv"] == pytest.approx(-30, abs=0.01)
+    assert figures["bp_fall_us"] == pytest.approx(expected_us(1e-6), abs=0.05)
+
+
+def test_factor_of_two_in_tau_is_seen(tmp_path):
+    one = run(write_case(tmp_path / "one.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6)))[1]["time_us"]
+    two = run(write_case(tmp_path / "two.txt", (1e-6, 1e-6), (1e-6, 1e-6)))[1]["time_us"]
+    assert two / one == pytest.approx(2, rel=0.02)
+
+
+def test_missing_file_fails(tmp_path):
+    code, figures, message = run(tmp_path / "absent.txt")
+    assert code != 0 and not figures and "can't read" in message
+
+
+def test_missing_column_fails(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
+    path.write_text(path.read_text().replace("v(b_p1)", "v(other)", 1))
+    code, figures, _ = run(path)
+    assert code != 0 and not figures
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
+    lines = path.read_text().split("\n")
+    lines[500] = "1.0e-05 0.65 garbage 0.65 0"
+    path.write_text("\n".join(lines))
+    code, figures, _ = run(path)
+    assert code != 0 and not figures
+
+
+def test_phase_without_a_step_fails(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6), lp_steps=(0.0, 0.0))
+    code, figures, message = run(path)
+    assert code != 0 and not figures and "moves the output by only" in message
+
+
+def test_two_steps_of_one_sign_fail(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6), bp_steps=(0.03, 0.03))
+    code, figures, _ = run(path)
+    assert code != 0 and not figures
