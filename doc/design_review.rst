@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and with a
+charge-conservation model of both integrators with ideal switches. A second
+review of the plan and the specification followed, again without simulation.
+Every finding that held changed the plan or the circuit, and none eased a limit
+of the specification. Each has a bench or run that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - int_lp at the end of p2: the sum switch opens on p2 while the C4 switch
+       to inm stays closed until p2d, so the channel charge of the Cc2 switch
+       lands on sum and C4 recharges C3 with it. Q fell to 4.79 and the centre
+       gain to -0.39 dB at 1 kHz.
+     - high
+     - The C4 switch to inm opens on the early phase together with the sum
+       switch (``xc4_hold`` in the integrator runs on the hold phase, not its
+       delayed copy).
+     - impulse (``q_db``, ``gain_db``, ``gain_tt_db``) and offset, at every corner
+   * - 2
+     - out_bp carries the int_bp OTA offset during the hold phase, about 10 mV
+       mean plus 3 sigma.
+     - medium
+     - out_bp is defined at the end of p2. The clock generator brings p2 out as
+       the pin ``p2_out``, and every bench samples out_bp 50 ns before its
+       falling edge.
+     - offset (30 samples at tt, sampled on ``p2_out``)
+   * - 3
+     - Settling missed 11 us at range_sel 1 with a fixed 50 mV output step.
+     - high
+     - The step is the largest real charge of one phase (every input branch
+       stepped by 150 mV), the same in both ranges. Budget 7.7 us at 70 C.
+     - settling, both ranges, every corner
+   * - 4
+     - The planned settling step could not be made through vin or the loop
+       branches without leaving the output swing.
+     - high
+     - Each integrator is simulated with its own clock generator, bias and real
+       loads, and its input branches are driven by 150 mV steps from 10 kohm
+       bench sources, with the integration phase stretched to 62.5 us for the
+       final value.
+     - settling (``time_us`` at every corner and range)
+   * - 5
+     - Folding sources at tail/2 plus branch current leave a cascode with no
+       current on a full input step.
+     - medium
+     - Branches carry a third of the tail, so a cascode starves only when the
+       pair is steered by more than two thirds.
+     - settling (least cascode current, see the pending list while it is not
+       printed)
+   * - 6
+     - Noise at 1 kHz was 230 uVrms at 27 C with Cu of 250 fF.
+     - high
+     - Cu is 350 fF, C3 = C4 = 2 Cu, the input pair is small and the folding
+       sources and mirror run at low gm/Id.
+     - noise_estimate, both ranges, every corner, with every path of the finding
+   * - 7
+     - The CI time did not close with mismatch samples at every corner.
+     - high
+     - Mismatch runs at tt only, each sample a 100-cycle run with its own fit.
+     - CI wall time in the README
+   * - 8
+     - The drawn core did not fit 100 x 90 um.
+     - medium
+     - The core budget is 200 x 160 um at Cu of 350 fF.
+     - the analog configuration of the drawn core (not built yet, on the
+       pending list)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Clipping passed every row. At 1.08 V, 70 C and out at 0.80 V the folding
+       source and the PMOS cascode share 0.28 V, and no bench looked at the gain
+       away from vcm. The model took one OTA gain, so its THD could not see it.
+     - high
+     - ota_dc measures the gain against the output level from 0.50 to 0.80 V
+       and prints the worst as ``gain_swing_db``, held to 40 dB at every corner
+       by a row of the project's own. The curve goes into the model when the
+       model is built.
+     - ota_dc (``gain_swing_db``); the model's use of the curve is on the
+       pending list
+   * - S2
+     - The user had to sample out_bp at the end of p2, but had neither a p2 pin
+       nor a stated clk edge, so a next stage could read the hold value.
+     - medium
+     - p2 is the low phase of clk. The clock generator drives a buffered copy,
+       ``p2_out``, and out_bp is valid at its falling edge, which follows the
+       rising edge of clk. The benches sample out_bp on this pin.
+     - impulse and offset, which sample on ``p2_out``
