@@ -44,7 +44,7 @@ cout p2_out 0 0.5p
 
 .control
 save vdd p1 p1b p1d p1db p2 p2b p2d p2db p2_out vddclock#branch
-tran 0.1n 82u
+tran 5n 82u
 
 * a switch counts as open below 10 percent of the supply on its nmos gate and above 90 percent on its pmos gate
 let lo = 0.1 * vecmax(v(vdd))
@@ -56,17 +56,25 @@ let skews = vector(4)
 let off = vector(4)
 let on = vector(4)
 
-* p2 family to p1 family, at each rising clock edge
+* measures are silenced and preset so that a missing edge drives its figure negative
 let k = 1
 repeat 4
-  meas tran off0 when v(p2)=$&lo fall=$&k
-  meas tran off1 when v(p2d)=$&lo fall=$&k
-  meas tran off2 when v(p2b)=$&hi rise=$&k
-  meas tran off3 when v(p2db)=$&hi rise=$&k
-  meas tran on0 when v(p1)=$&lo rise=$&k
-  meas tran on1 when v(p1d)=$&lo rise=$&k
-  meas tran on2 when v(p1b)=$&hi fall=$&k
-  meas tran on3 when v(p1db)=$&hi fall=$&k
+  let off0 = 1
+  let off1 = 1
+  let off2 = 1
+  let off3 = 1
+  let on0 = 0
+  let on1 = 0
+  let on2 = 0
+  let on3 = 0
+  meas tran off0 when v(p2)=$&lo fall=$&k > /dev/null
+  meas tran off1 when v(p2d)=$&lo fall=$&k > /dev/null
+  meas tran off2 when v(p2b)=$&hi rise=$&k > /dev/null
+  meas tran off3 when v(p2db)=$&hi rise=$&k > /dev/null
+  meas tran on0 when v(p1)=$&lo rise=$&k > /dev/null
+  meas tran on1 when v(p1d)=$&lo rise=$&k > /dev/null
+  meas tran on2 when v(p1b)=$&hi fall=$&k > /dev/null
+  meas tran on3 when v(p1db)=$&hi fall=$&k > /dev/null
   let off[0] = off0
   let off[1] = off1
   let off[2] = off2
@@ -77,28 +85,40 @@ repeat 4
   let on[3] = on3
   let gaps[k - 1] = vecmin(on) - vecmax(off)
 
-  meas tran early when v(p2)=$&mid fall=$&k
-  meas tran late when v(p2d)=$&mid fall=$&k
+  let early = 1
+  let late = 0
+  let earlyb = 1
+  let lateb = 0
+  let sample = 0
+  meas tran early when v(p2)=$&mid fall=$&k > /dev/null
+  meas tran late when v(p2d)=$&mid fall=$&k > /dev/null
+  meas tran earlyb when v(p2b)=$&mid rise=$&k > /dev/null
+  meas tran lateb when v(p2db)=$&mid rise=$&k > /dev/null
+  meas tran sample when v(p2_out)=$&mid fall=$&k > /dev/null
   let leads[k - 1] = late - early
-  meas tran earlyb when v(p2b)=$&mid rise=$&k
-  meas tran lateb when v(p2db)=$&mid rise=$&k
   let leads[k + 6] = lateb - earlyb
-  meas tran sample when v(p2_out)=$&mid fall=$&k
   let skews[k - 1] = sample - early
   let k = k + 1
 end
 
-* p1 family to p2 family, at each falling clock edge
 let k = 1
 repeat 3
-  meas tran off0 when v(p1)=$&lo fall=$&k
-  meas tran off1 when v(p1d)=$&lo fall=$&k
-  meas tran off2 when v(p1b)=$&hi rise=$&k
-  meas tran off3 when v(p1db)=$&hi rise=$&k
-  meas tran on0 when v(p2)=$&lo rise=$&k
-  meas tran on1 when v(p2d)=$&lo rise=$&k
-  meas tran on2 when v(p2b)=$&hi fall=$&k
-  meas tran on3 when v(p2db)=$&hi fall=$&k
+  let off0 = 1
+  let off1 = 1
+  let off2 = 1
+  let off3 = 1
+  let on0 = 0
+  let on1 = 0
+  let on2 = 0
+  let on3 = 0
+  meas tran off0 when v(p1)=$&lo fall=$&k > /dev/null
+  meas tran off1 when v(p1d)=$&lo fall=$&k > /dev/null
+  meas tran off2 when v(p1b)=$&hi rise=$&k > /dev/null
+  meas tran off3 when v(p1db)=$&hi rise=$&k > /dev/null
+  meas tran on0 when v(p2)=$&lo rise=$&k > /dev/null
+  meas tran on1 when v(p2d)=$&lo rise=$&k > /dev/null
+  meas tran on2 when v(p2b)=$&hi fall=$&k > /dev/null
+  meas tran on3 when v(p2db)=$&hi fall=$&k > /dev/null
   let off[0] = off0
   let off[1] = off1
   let off[2] = off2
@@ -109,17 +129,22 @@ repeat 3
   let on[3] = on3
   let gaps[k + 3] = vecmin(on) - vecmax(off)
 
-  meas tran early when v(p1)=$&mid fall=$&k
-  meas tran late when v(p1d)=$&mid fall=$&k
+  let early = 1
+  let late = 0
+  let earlyb = 1
+  let lateb = 0
+  meas tran early when v(p1)=$&mid fall=$&k > /dev/null
+  meas tran late when v(p1d)=$&mid fall=$&k > /dev/null
+  meas tran earlyb when v(p1b)=$&mid rise=$&k > /dev/null
+  meas tran lateb when v(p1db)=$&mid rise=$&k > /dev/null
   let leads[k + 3] = late - early
-  meas tran earlyb when v(p1b)=$&mid rise=$&k
-  meas tran lateb when v(p1db)=$&mid rise=$&k
   let leads[k + 10] = lateb - earlyb
   let k = k + 1
 end
 
 * three whole periods from the first rising edge
-meas tran iavg avg vddclock#branch from=5u to=80u
+let iavg = 0
+meas tran iavg avg vddclock#branch from=5u to=80u > /dev/null
 
 let gap_ns = vecmin(gaps) * 1e9
 let lead_ns = vecmin(leads) * 1e9
@@ -129,6 +154,5 @@ echo "gap_ns = $&gap_ns"
 echo "lead_ns = $&lead_ns"
 echo "p2_out_skew_ns = $&p2_out_skew_ns"
 echo "idd_na = $&idd_na"
-print gaps leads skews
 .endc
 .end

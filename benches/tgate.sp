@@ -24,8 +24,10 @@ echo "ron_max_kohm = $&ron_max"
 echo "ron_min_kohm = $&ron_min"
 
 tran 0.1n 400n
-meas tran vbefore find v(hold) at=190n
-meas tran vafter find v(hold) at=390n
+let vbefore = 0
+let vafter = 1
+meas tran vbefore find v(hold) at=190n > /dev/null
+meas tran vafter find v(hold) at=390n > /dev/null
 let qinj = (vafter - vbefore) * 350
 echo "qinj_fc = $&qinj"
 .endc
