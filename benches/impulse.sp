@@ -4,7 +4,7 @@ RIEVA impulse response of the whole filter
 
 .control
 save v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)
-tran 50n 5.28m 0 0.5u
+tran 50n 5.28m 0 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)

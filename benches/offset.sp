@@ -4,7 +4,7 @@ RIEVA output offset at the end of p2
 
 .control
 save v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)
-tran 50n 2.72m 0.11m 0.5u
+tran 50n 2.72m 0.11m 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)

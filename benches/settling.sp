@@ -58,7 +58,7 @@ rin_b in_b_source in_b 10k
 
 .control
 save v(out_a) v(a_p2) v(out_b) v(b_p1)
-tran 20n 600u 140u 0.2u
+tran 20n 600u 140u 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(out_a) v(a_p2) v(out_b) v(b_p1)

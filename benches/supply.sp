@@ -4,7 +4,7 @@ RIEVA supply current
 
 .control
 save i(vsupply)
-tran 50n 1m 0 0.5u
+tran 50n 1m 0 0.1u
 meas tran idd_mean avg i(vsupply) from=0.5m to=1m
 let idd_ua = -idd_mean*1e6
 echo "idd_ua = $&idd_ua"

@@ -84,6 +84,22 @@ xp2dp p2d p2db vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u
 xoutn p2_out e2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoutp p2_out e2 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* wire estimates
+xwire_clkn clkn vss cparasitic c=2f
+xwire_clkp clkp vss cparasitic c=2f
+xwire_a1 a1 vss cparasitic c=2f
+xwire_a2 a2 vss cparasitic c=2f
+xwire_i1 i1 vss cparasitic c=2f
+xwire_i2 i2 vss cparasitic c=2f
+xwire_g1 g1 vss cparasitic c=2f
+xwire_g2 g2 vss cparasitic c=2f
+xwire_e1 e1 vss cparasitic c=2f
+xwire_e2 e2 vss cparasitic c=2f
+xwire_w1 w1 vss cparasitic c=2f
+xwire_w2 w2 vss cparasitic c=2f
+xwire_f1 f1 vss cparasitic c=2f
+xwire_f2 f2 vss cparasitic c=2f
+
 * operating point guess
 * without it the operating point fails at the slow corner and ngspice falls back to a transient start
 .nodeset v(a1)=0 v(a2)=1

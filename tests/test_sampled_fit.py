@@ -132,6 +132,30 @@ def test_ideal_filter_250hz(tmp_path, capsys):
     assert figures["f0_error_pct"] == pytest.approx(0.54, abs=0.2)
 
 
+@pytest.mark.parametrize("range_sel", [0, 1])
+def test_loop_still_ringing_from_clear(tmp_path, capsys, range_sel):
+    # a 12 mV input sample six cycles before the pulse leaves the loop ringing when
+    # the pulse arrives, as the release of clear does in the circuit
+    cycles = PULSE_CYCLE + 210
+    inputs = np.zeros(cycles)
+    inputs[PULSE_CYCLE - 6] = 12e-3
+    inputs[PULSE_CYCLE] = PULSE
+    columns = waveform(ideal_response(inputs, range_sel), inputs, range_sel, ripple=5e-6)
+    code, figures, _ = run(tmp_path, "impulse", columns, capsys)
+    assert code == 0
+    assert figures["free_mv"] > 0.05
+    assert figures["gain_db"] == pytest.approx(IDEAL[range_sel]["gain_db"], abs=0.05)
+    assert figures["q"] == pytest.approx(IDEAL[range_sel]["q"], rel=1e-2)
+
+
+def test_pulse_too_early_for_the_free_response(tmp_path, capsys):
+    inputs = np.zeros(230)
+    inputs[3] = PULSE
+    columns = waveform(ideal_response(inputs, 0), inputs)
+    code, figures, message = run(tmp_path, "impulse", columns, capsys)
+    assert code != 0 and not figures and "before the pulse" in message
+
+
 def test_negative_pulse(tmp_path, capsys):
     code, figures, _ = run(tmp_path, "impulse", impulse_case(pulse=-PULSE), capsys)
     assert code == 0

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 IMPULSE_CYCLES = 200
+PRE_CYCLES = 5
 OFFSET_CYCLES = 100
 LEAD = 50e-9
 F_NOMINAL = {0: 1000.0, 1: 250.0}
@@ -190,6 +191,56 @@ def peak_response(h0, residue, pole, f0, fs):
     return values[best], f[best]
 
 
+def forced_and_free(pole, y, j, amplitude):
+    """Least squares for c, the free residue F, h0 and the impulse residue R at a given pole."""
+    power = pole ** j.astype(complex)
+    after = (j >= 1).astype(float)
+    basis = np.column_stack([
+        np.ones(len(y)), 2 * power.real, -2 * power.imag,
+        amplitude * (j == 0), amplitude * 2 * (power * after).real, -amplitude * 2 * (power * after).imag])
+    solution = np.linalg.lstsq(basis, y, rcond=None)[0]
+    return solution, y - basis @ solution
+
+
+def fit_impulse(y, j, amplitude, pole):
+    """Refine the pole of y(j) = c + 2 Re(F p^j) + A (h0 d(j) + 2 Re(R p^j) u(j - 1)).
+
+    The free term is what the loop still does after clear when the pulse arrives. It has
+    the same pole as the impulse response, and the samples before the pulse tell it apart.
+    """
+    def cost(point):
+        return forced_and_free(point[0] + 1j * point[1], y, j, amplitude)[1]
+
+    point = np.array([pole.real, pole.imag])
+    residual = cost(point)
+    damping = 1e-3
+    for _ in range(100):
+        jacobian = np.empty((len(y), 2))
+        for index in range(2):
+            shifted = point.copy()
+            shifted[index] += 1e-7
+            jacobian[:, index] = (cost(shifted) - residual) / 1e-7
+        normal = jacobian.T @ jacobian
+        step = -np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ residual)
+        trial = point + step
+        trial_residual = cost(trial)
+        if trial_residual @ trial_residual <= residual @ residual:
+            converged = residual @ residual - trial_residual @ trial_residual <= 1e-12 * (residual @ residual)
+            point, residual = trial, trial_residual
+            damping = max(damping / 10, 1e-12)
+            if converged:
+                break
+        else:
+            damping *= 10
+            if damping > 1e8:
+                break
+    pole = point[0] + 1j * point[1]
+    solution, residual = forced_and_free(pole, y, j, amplitude)
+    if not np.all(np.isfinite(solution)) or abs(pole.imag) < 1e-9 or abs(pole) >= 1:
+        raise FitError(f"the joint fit gives no stable complex pole pair ({pole:.6f})")
+    return solution, pole, residual
+
+
 def impulse(cycles):
     x = cycles["input"]
     k = int(np.argmax(abs(x)))
@@ -201,12 +252,19 @@ def impulse(cycles):
         raise FitError(f"{len(stray)} input samples exceed {100 * STRAY_INPUT:.0f}% of the pulse")
     if k + IMPULSE_CYCLES > len(cycles["out"]):
         raise FitError(f"only {len(cycles['out']) - k} cycles recorded from the pulse, {IMPULSE_CYCLES} needed")
+    if k < PRE_CYCLES:
+        raise FitError(f"only {k} cycles recorded before the pulse, {PRE_CYCLES} needed")
 
+    # first guess of the pole from the record after the pulse alone
     y = cycles["out"][k:k + IMPULSE_CYCLES]
-    n = np.arange(1, IMPULSE_CYCLES)
-    theta, residual = fit_mode(y[1:], n)
-    c, residue, pole = theta[0], (theta[1] + 1j * theta[2]) / amplitude, theta[3] + 1j * theta[4]
-    h = (y - c) / amplitude
+    theta, _ = fit_mode(y[1:], np.arange(1, IMPULSE_CYCLES))
+    guess = theta[3] + 1j * theta[4]
+
+    j = np.arange(-PRE_CYCLES, IMPULSE_CYCLES)
+    record = cycles["out"][k - PRE_CYCLES:k + IMPULSE_CYCLES]
+    solution, pole, residual = fit_impulse(record, j, amplitude, guess)
+    c, free, h0, residue = solution[0], solution[1] + 1j * solution[2], solution[3], solution[4] + 1j * solution[5]
+    h = (y - c - 2 * np.real(free * pole ** np.arange(IMPULSE_CYCLES))) / amplitude
     peak = max(abs(h))
     fit_residual_pct = 100 * np.sqrt(np.mean(residual ** 2)) / abs(amplitude) / peak
     if fit_residual_pct > RESIDUAL_MAX_PCT:
@@ -214,13 +272,13 @@ def impulse(cycles):
 
     # the band-pass responds in the cycle that samples the pulse, so h(0) lies on the
     # mode; a response one cycle late means that out_bp or vin was taken at the wrong edge
-    onset_error_pct = 100 * (h[0] - 2 * residue.real) / peak
+    onset_error_pct = 100 * (h0 - 2 * residue.real) / peak
     if abs(onset_error_pct) > ONSET_MAX_PCT:
         raise FitError(f"h(0) is {onset_error_pct:.1f}% of the peak off the fitted mode; check the sampling edges")
 
     fs = cycles["fs"]
     q, f0 = pole_figures(pole, fs)
-    centre, f_peak = peak_response(h[0], residue, pole, f0, fs)
+    centre, f_peak = peak_response(h0, residue, pole, f0, fs)
     phase = np.degrees(np.angle(centre))
     if abs(phase) > PHASE_MAX_DEG:
         raise FitError(f"the centre gain is inverted (phase {phase:.1f} deg)")
@@ -237,6 +295,7 @@ def impulse(cycles):
         "fs_hz": fs,
         "range_sel": cycles["range_sel"],
         "pulse_mv": 1e3 * amplitude,
+        "free_mv": 1e3 * 2 * abs(free),
         "fit_residual_pct": fit_residual_pct,
         "onset_error_pct": onset_error_pct,
         "samples": IMPULSE_CYCLES,
