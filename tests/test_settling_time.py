@@ -10,7 +10,7 @@ SCRIPT = ROOT / "tools" / "settling_time.py"
 STEP = 20e-9
 
 
-def phase_and_output(time, windows, taus, steps, start=0.65):
+def phase_and_output(time, windows, taus, steps, start=0.65, drift=0.0):
     """A phase that is high in each window, and an output that settles exponentially inside it."""
     phase = np.zeros_like(time)
     out = np.full_like(time, start)
@@ -18,15 +18,15 @@ def phase_and_output(time, windows, taus, steps, start=0.65):
     for (opened, closed), tau, step in zip(windows, taus, steps):
         inside = (time >= opened) & (time < closed)
         phase[inside] = 1.2
-        out[inside] = level + step * (1 - np.exp(-(time[inside] - opened) / tau))
-        level += step
+        out[inside] = level + step * (1 - np.exp(-(time[inside] - opened) / tau)) + drift * (time[inside] - opened)
+        level += step + drift * (closed - opened)
         out[time >= closed] = level
     return phase, out
 
 
-def write_case(path, bp_taus, lp_taus, bp_steps=(0.03, -0.03), lp_steps=(0.03, -0.03)):
+def write_case(path, bp_taus, lp_taus, bp_steps=(0.03, -0.03), lp_steps=(0.03, -0.03), drift=0.0):
     time = np.arange(0, 400e-6, STEP)
-    bp_phase, bp_out = phase_and_output(time, [(20e-6, 80e-6), (220e-6, 280e-6)], bp_taus, bp_steps)
+    bp_phase, bp_out = phase_and_output(time, [(20e-6, 80e-6), (220e-6, 280e-6)], bp_taus, bp_steps, drift=drift)
     lp_phase, lp_out = phase_and_output(time, [(120e-6, 180e-6), (320e-6, 380e-6)], lp_taus, lp_steps)
     header = "time v(out_a) v(a_p2) v(out_b) v(b_p1)"
     np.savetxt(path, np.c_[time, bp_out, bp_phase, lp_out, lp_phase], header=header, comments="")
@@ -62,6 +62,16 @@ def test_falling_phase_first_is_read_as_a_fall(tmp_path):
     assert code == 0
     assert figures["bp_fall_step_mv"] == pytest.approx(-30, abs=0.01)
     assert figures["bp_fall_us"] == pytest.approx(expected_us(1e-6), abs=0.05)
+
+
+def test_leakage_drift_is_not_read_as_settling(tmp_path):
+    # 7 uV/us, as leakage into the summing node gives in a stretched phase
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6), drift=7.0)
+    code, figures, _ = run(path)
+    assert code == 0
+    assert figures["bp_rise_us"] == pytest.approx(expected_us(0.5e-6), abs=0.1)
+    assert figures["bp_rise_drift_mv_per_ms"] == pytest.approx(7.0, rel=1e-3)
+    assert figures["time_us"] == pytest.approx(expected_us(0.5e-6), abs=0.1)
 
 
 def test_factor_of_two_in_tau_is_seen(tmp_path):

@@ -11,9 +11,10 @@ import sys
 import numpy as np
 
 TOLERANCE = 1e-3           # 0.1 % of the change in the phase
-STRETCHED_S = 30e-6        # a normal phase lasts 12.5 us
+STRETCHED_S = 40e-6        # a normal phase lasts 12.5 us
 FINAL_BEFORE_CLOSE_S = 0.5e-6
-LEAST_STEP_V = 5e-3
+FINAL_WINDOW_S = 25e-6
+LEAST_STEP_V = 1e-3
 
 INTEGRATORS = {"bp": ("v(out_a)", "v(a_p2)"), "lp": ("v(out_b)", "v(b_p1)")}
 
@@ -57,34 +58,44 @@ def crossing(time, signal, index, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+# Leakage into the summing node moves the output by a few uV/us through a long phase,
+# more than 0.1% of the step over 50 us. The final value is therefore the straight line
+# fitted to the last 25 us of the stretched phase, and its slope is printed as the drift.
 def settling(time, out, opened, closed):
     initial = np.interp(opened, time, out)
-    final = np.interp(closed - FINAL_BEFORE_CLOSE_S, time, out)
-    change = final - initial
+    end = closed - FINAL_BEFORE_CLOSE_S
+    window = (time > end - FINAL_WINDOW_S) & (time < end)
+    if np.count_nonzero(window) < 10:
+        raise MeasurementError(f"the phase at {opened * 1e6:.1f} us has too few points near its end")
+    slope, intercept = np.polyfit(time[window] - end, out[window], 1)
+    final = intercept + slope * (time - end)
+    change = intercept - initial
     if abs(change) < LEAST_STEP_V:
         raise MeasurementError(f"the phase at {opened * 1e6:.1f} us moves the output by only {change * 1e3:.2f} mV")
-    inside = (time > opened) & (time < closed - FINAL_BEFORE_CLOSE_S)
+    inside = (time > opened) & (time < end)
     outside = np.flatnonzero(inside & (np.abs(out - final) > TOLERANCE * abs(change)))
     settled = time[outside[-1] + 1] if len(outside) else opened
-    return settled - opened, change
+    return settled - opened, change, slope
 
 
 def measure(columns):
     time = columns["time"]
-    figures = {}
+    figures, times = {}, []
     for name, (output, phase) in INTEGRATORS.items():
         if output not in columns or phase not in columns:
             raise MeasurementError(f"the data has no {output} or {phase}")
         stretched = [(a, b) for a, b in high_intervals(time, columns[phase]) if b - a > STRETCHED_S]
         results = [settling(time, columns[output], a, b) for a, b in stretched]
-        directions = sorted(np.sign(change) for _, change in results)
+        directions = sorted(np.sign(change) for _, change, _ in results)
         if directions != [-1, 1]:
             raise MeasurementError(f"{name} needs one rising and one falling stretched phase, found {len(results)}")
-        for seconds, change in results:
+        for seconds, change, slope in results:
             direction = "rise" if change > 0 else "fall"
             figures[f"{name}_{direction}_us"] = seconds * 1e6
             figures[f"{name}_{direction}_step_mv"] = change * 1e3
-    figures["time_us"] = max(value for key, value in figures.items() if key.endswith("_us"))
+            figures[f"{name}_{direction}_drift_mv_per_ms"] = slope
+            times.append(seconds * 1e6)
+    figures["time_us"] = max(times)
     return figures
 
 
