@@ -57,8 +57,10 @@ vin_b in_b_source 0 pwl(0 {vcm} 265u {vcm} 265.01u {vcm+0.15} 300u {vcm+0.15} 30
 rin_b in_b_source in_b 10k
 
 .control
+* start from empty capacitors: the operating point of the floating plates is undefined, and the
+* transient fallback left states that stalled ngspice at later clock edges
 save v(out_a) v(a_p2) v(out_b) v(b_p1)
-tran 20n 600u 140u 0.1u
+tran 20n 600u 140u 0.1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(out_a) v(a_p2) v(out_b) v(b_p1)

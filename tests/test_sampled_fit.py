@@ -208,6 +208,7 @@ def test_wrong_edge_moves_offset(tmp_path, capsys):
     assert code == 0
     assert right["out_mv"] == pytest.approx(1e3 * DC, abs=0.02)
     assert right["modes"] == 1
+    assert right["hold_error_mv"] == pytest.approx(1e3 * HOLD_ERROR, abs=0.02)
 
     columns = offset_case()
     columns["v(p2_out)"] = VDD - columns["v(p2_out)"]

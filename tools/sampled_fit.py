@@ -96,6 +96,7 @@ def sample_cycles(columns):
     cycles = {
         "fs": fs,
         "out": np.interp(ends, time, columns["v(out_bp)"]),
+        "held": np.interp(opened - LEAD, time, columns["v(out_bp)"]),
         "vcm": np.interp(ends, time, columns["v(vcm)"]),
         "input": np.interp(opened, time, columns["v(vin)"]) - np.interp(opened, time, columns["v(vcm)"]),
         "range_sel": int(np.mean(columns["v(range_sel)"]) > level),
@@ -330,8 +331,12 @@ def offset(cycles):
     if rms > OFFSET_RESIDUAL_MAX:
         raise FitError(f"rms residual {1e6 * rms:.1f} uV of the {modes}-mode fit exceeds {1e6 * OFFSET_RESIDUAL_MAX:.0f} uV")
 
+    # out_bp at the end of p1 holds the previous cycle's sample plus the OTA offset
+    hold_error = np.mean(cycles["held"][1:] - y[:-1])
+
     return {
         "out_mv": 1e3 * (c - np.mean(cycles["vcm"])),
+        "hold_error_mv": 1e3 * hold_error,
         "modes": modes,
         "fit_residual_uv": 1e6 * rms,
         "fs_hz": cycles["fs"],
