@@ -40,7 +40,8 @@ xs_c4_bp_int c4a_bp_int vcm vdd vss vdd vss tgate
 xcc2_bp_int lpsum_bp_int cc2l_bp_int cap_cmim w={unit_side*sqrt(5)} l={unit_side*sqrt(5)}
 xs_cc2_bp_int cc2l_bp_int out_bp_int vdd vss vdd vss tgate
 xs_lpsum_bp_int lpsum_bp_int vcm vdd vss vdd vss tgate
-xload_bp_int vss out_bp_int cap_cmim w=18.257u l=18.257u
+* 0.5 pF pin load and the 2 pF noise load inside int_bp
+xload_bp_int vss out_bp_int cap_cmim w=40.825u l=40.825u
 xwire_sum_bp_int sum_bp_int vss cparasitic c=30f
 xwire_inm_bp_int fb_bp_int vss cparasitic c=10f
 xwire_out_bp_int out_bp_int vss cparasitic c=40f
@@ -63,7 +64,7 @@ xcc1_bp_hold sum_bp_hold cc1l_bp_hold cap_cmim w={unit_side*sqrt(5)} l={unit_sid
 xs_cc1_bp_hold cc1l_bp_hold vcm vdd vss vdd vss tgate
 xc2_bp_hold c2l_bp_hold out_bp_hold cap_cmim w={c2_side} l={c2_side}
 xwire_c2l_bp_hold c2l_bp_hold vss cparasitic c=30f
-xload_bp_hold vss out_bp_hold cap_cmim w=18.257u l=18.257u
+xload_bp_hold vss out_bp_hold cap_cmim w=40.825u l=40.825u
 xwire_sum_bp_hold sum_bp_hold vss cparasitic c=30f
 xwire_inm_bp_hold fb_bp_hold vss cparasitic c=10f
 xwire_out_bp_hold out_bp_hold vss cparasitic c=40f

@@ -65,7 +65,9 @@ First review
      - Noise at 1 kHz was 230 uVrms at 27 C with Cu of 250 fF.
      - high
      - Cu is 350 fF, C3 = C4 = 2 Cu, the input pair is small and the folding
-       sources and mirror run at low gm/Id.
+       sources and mirror run at low gm/Id. The first estimate on transistors
+       still gave 228 uVrms at fast, so a 2 pF load on out_bp inside int_bp now
+       narrows the hold-phase noise bandwidth of its OTA.
      - noise_estimate, both ranges, every corner, with every path of the finding
    * - 7
      - The CI time did not close with mismatch samples at every corner.

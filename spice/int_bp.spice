@@ -20,4 +20,6 @@ xcc1_2 sum loop_plate cap_cmim w=15.275u l=15.275u
 xcc1_3 sum loop_plate cap_cmim w=15.275u l=15.275u
 xcc1_4 sum loop_plate cap_cmim w=15.275u l=15.275u
 xcc1_5 sum loop_plate cap_cmim w=15.275u l=15.275u
+* output load, 2 pF, narrows the hold-phase noise bandwidth of the OTA
+xnoise_load out vss cap_cmim w=36.515u l=36.515u
 .ends int_bp

@@ -27,7 +27,8 @@ C_SUM_WIRE = 30e-15 + 30e-15
 C_INM = 10e-15 + 30e-15
 C_OUT_WIRE = 40e-15
 C_C2L_WIRE = 30e-15
-C_LOAD = 0.5e-12
+# pin load of out_bp plus the 2 pF noise load inside int_bp
+C_LOAD = 0.5e-12 + 2e-12
 C_GATE = 30e-15
 
 IREF = 100e-9

@@ -34,20 +34,9 @@ Two commands set up and exercise a fresh machine of the project's kind:
 
 The project needs these tools, which the machine image provides: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, GNU make, Python 3 with numpy, matplotlib and pytest (`.ci/run` installs the three packages from PyPI), and `signoff`, the sign-off command of this workplace. `signoff run` prints its verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-## Pins
+## Documents
 
-| pin | direction | description |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| vcm | input | virtual ground near 0.65 V from a 10 kohm source, decoupled by 5.4 pF inside the IP |
-| iref | input | 100 nA sunk by the IP |
-| clk | input | 40 kHz, duty 45 to 55%; p1 while clk is high, p2 while clk is low |
-| vin | input | signal around vcm, sampled at the end of p1 (the falling edge of clk) |
-| range_sel | input | 0 selects 1 kHz, 1 selects 250 Hz |
-| clear | input | high empties C2 and the range banks of both integrators |
-| out_bp | output | band-pass output, valid at the falling edge of p2_out, loaded by up to 0.5 pF |
-| out_lp | output | low-pass output, unbuffered, for test |
-| p2_out | output | buffered copy of p2 that drives 0.5 pF; the next stage samples out_bp at its falling edge |
+The datasheet (`doc/datasheet.md`) gives the pins, the timing and the characteristics. The design review and its tests are in `doc/design_review.rst`, and each design failure met so far is in `doc/failures.md`.
 
 ## Layout of the repository
 

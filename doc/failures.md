@@ -19,3 +19,15 @@ The OTA gain was 56 dB at ff, 70 C because the bottom mirror was in triode: the 
 
 ## Stability bench operating point
 With 1 Tohm DC paths on the floating capacitor nodes, the operating point of the stability bench failed and ngspice fell back to a transient one. Paths of 1 Gohm converge and move the phase margins by less than 0.01 degree.
+
+## Transient runs stalled at clock edges
+Whole-filter runs stopped with "timestep too small" at a rising clk edge, at the clock generator's input node, at times that moved from 0.18 to 4.9 ms with every change of time step or method (impulse and offset benches, tt, 5 of 30 mismatch samples in the first full run). Two samples also failed in the transient operating point that ngspice falls back to, because the floating capacitor plates leave the DC operating point undefined. The failing times did not move with the integration method, so the state that the fallback left was the cause rather than the step control. Tighter gmin or a shunt on every node made the runs pass but moved the output by 40 mV and more, since the plates are high-impedance nodes, so neither was kept. The benches now start from empty capacitors (uic) and cap the time step at 0.1 us. The five failing samples and the impulse runs at every corner then completed.
+
+## Centre gain of the 250 Hz range read 5.5 dB high
+The first pole fit took the samples after the pulse as one mode plus DC. After clear the loop still rings with a few tenths of a millivolt, and in the 250 Hz range, where 200 cycles are only 1.25 periods of f0, that ringing carried 0.3 mV against a 1.2 mV response and the fit read a centre gain of +5.5 dB (impulse, tt and fast). The fit now takes five cycles before the pulse and solves for the free response and the impulse response with one common pole pair. The same runs then read -0.01 and +0.03 dB.
+
+## Settling seemed never to reach 0.1%
+In a stretched integration phase the integrator output drifted by about 6 uV/us in both ranges (settling, tt), more than 0.1% of the 28 mV step over 50 us, so the first measurement found the output outside its band almost to the end of the phase. The drift is leakage into the OTA input node, which moves the virtual ground and is refreshed every p1. The final value is now the straight line fitted to the last 25 us of the phase, and the drift is printed beside the settling time.
+
+## Noise above 200 uVrms in the 1 kHz range
+The first noise estimate was 201.8 uVrms at tt and 228.2 uVrms at fast in the 1 kHz range (noise_estimate). The largest term was the int_bp OTA noise that C3 samples at the end of p1: in the hold phase the OTA sees only C4 feedback and the 0.5 pF pin load, so its noise bandwidth is wide, and the sample enters the integrated charge about seven times larger than an input sample. A 2 pF MIM load on out_bp inside int_bp narrows that bandwidth. The estimate fell to 186.5 uVrms at fast, while the worst settling time rose to 9.1 us (slow) and the worst phase margin stayed at 82.8 degrees (settling, stability and noise_estimate at every corner and range, on a scratch copy before the change was committed).
