@@ -116,6 +116,40 @@ def linear_terms(pole, y, n):
     return solution
 
 
+def levenberg_marquardt(residual_of, theta, jacobian_of=None):
+    """Minimise |residual_of(theta)|^2; jacobian_of gives d(residual)/d(theta), else differences."""
+    def differences(theta, residual):
+        columns = []
+        for index in range(len(theta)):
+            shifted = theta.copy()
+            shifted[index] += 1e-7
+            columns.append((residual_of(shifted) - residual) / 1e-7)
+        return np.column_stack(columns)
+
+    jacobian_of = jacobian_of or differences
+    residual = residual_of(theta)
+    cost = residual @ residual
+    damping = 1e-3
+    for _ in range(100):
+        jacobian = jacobian_of(theta, residual)
+        normal = jacobian.T @ jacobian
+        step = -np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ residual)
+        trial = theta + step
+        trial_residual = residual_of(trial)
+        trial_cost = trial_residual @ trial_residual
+        if np.isfinite(trial_cost) and trial_cost <= cost:
+            converged = cost - trial_cost <= 1e-12 * cost
+            theta, residual, cost = trial, trial_residual, trial_cost
+            damping = max(damping / 10, 1e-12)
+            if converged:
+                break
+        else:
+            damping *= 10
+            if damping > 1e8:
+                break
+    return theta, residual
+
+
 def fit_mode(y, n):
     """Fit y(n) = c + 2 Re(R p^n): matrix pencil for the poles 1, p and p*, then least squares."""
     if len(y) < 12:
@@ -132,32 +166,13 @@ def fit_mode(y, n):
     theta = np.concatenate([linear_terms(pole, y, n), [pole.real, pole.imag]])
 
     # levenberg-marquardt on c, R and p
-    residual = y - mode_model(theta, n)
-    cost = residual @ residual
-    damping = 1e-3
-    for _ in range(100):
-        pole = theta[3] + 1j * theta[4]
-        residue = theta[1] + 1j * theta[2]
+    def slopes(theta, residual):
+        pole, residue = theta[3] + 1j * theta[4], theta[1] + 1j * theta[2]
         power = pole ** n
         slope = n * residue * pole ** (n - 1)
-        jacobian = np.column_stack([
-            np.ones_like(y), 2 * power.real, -2 * power.imag, 2 * slope.real, -2 * slope.imag])
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ residual
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
-        trial = theta + step
-        trial_residual = y - mode_model(trial, n)
-        trial_cost = trial_residual @ trial_residual
-        if np.isfinite(trial_cost) and trial_cost <= cost:
-            converged = cost - trial_cost <= 1e-12 * cost
-            theta, residual, cost = trial, trial_residual, trial_cost
-            damping = max(damping / 10, 1e-12)
-            if converged:
-                break
-        else:
-            damping *= 10
-            if damping > 1e8:
-                break
+        return -np.column_stack([np.ones_like(y), 2 * power.real, -2 * power.imag, 2 * slope.real, -2 * slope.imag])
+
+    theta, residual = levenberg_marquardt(lambda theta: y - mode_model(theta, n), theta, slopes)
 
     pole = theta[3] + 1j * theta[4]
     if not np.all(np.isfinite(theta)):
@@ -209,32 +224,10 @@ def fit_impulse(y, j, amplitude, pole):
     The free term is what the loop still does after clear when the pulse arrives. It has
     the same pole as the impulse response, and the samples before the pulse tell it apart.
     """
-    def cost(point):
+    def residual_of(point):
         return forced_and_free(point[0] + 1j * point[1], y, j, amplitude)[1]
 
-    point = np.array([pole.real, pole.imag])
-    residual = cost(point)
-    damping = 1e-3
-    for _ in range(100):
-        jacobian = np.empty((len(y), 2))
-        for index in range(2):
-            shifted = point.copy()
-            shifted[index] += 1e-7
-            jacobian[:, index] = (cost(shifted) - residual) / 1e-7
-        normal = jacobian.T @ jacobian
-        step = -np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ residual)
-        trial = point + step
-        trial_residual = cost(trial)
-        if trial_residual @ trial_residual <= residual @ residual:
-            converged = residual @ residual - trial_residual @ trial_residual <= 1e-12 * (residual @ residual)
-            point, residual = trial, trial_residual
-            damping = max(damping / 10, 1e-12)
-            if converged:
-                break
-        else:
-            damping *= 10
-            if damping > 1e8:
-                break
+    point, _ = levenberg_marquardt(residual_of, np.array([pole.real, pole.imag]))
     pole = point[0] + 1j * point[1]
     solution, residual = forced_and_free(pole, y, j, amplitude)
     if not np.all(np.isfinite(solution)) or abs(pole.imag) < 1e-9 or abs(pole) >= 1:
