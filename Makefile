@@ -11,8 +11,8 @@ all: filter
 # main job: whole filter at tt, both ranges, with the impulse-response plots
 filter:
 	$(SIM) impulse --corner tt --out build/filter
-	python3 tools/sampled_fit.py impulse --data $(FILTER_RUNS)/tt_range_sel_0.0/samples.txt --plot doc/plots/impulse_1khz_tt.png
-	python3 tools/sampled_fit.py impulse --data $(FILTER_RUNS)/tt_range_sel_1.0/samples.txt --plot doc/plots/impulse_250hz_tt.png
+	python3 tools/sampled_fit.py impulse --data "$(firstword $(wildcard $(FILTER_RUNS)/tt_range_sel_0*/samples.txt))" --plot doc/plots/impulse_1khz_tt.png
+	python3 tools/sampled_fit.py impulse --data "$(firstword $(wildcard $(FILTER_RUNS)/tt_range_sel_1*/samples.txt))" --plot doc/plots/impulse_250hz_tt.png
 
 test: unit signoff
 

@@ -37,7 +37,8 @@ First review
      - out_bp is defined at the end of p2. The clock generator brings p2 out as
        the pin ``p2_out``, and every bench samples out_bp 50 ns before its
        falling edge.
-     - offset (30 samples at tt, sampled on ``p2_out``)
+     - offset (30 samples at tt, sampled on ``p2_out``), which also prints the
+       hold-phase error (``hold_error_mv``) that the datasheet states
    * - 3
      - Settling missed 11 us at range_sel 1 with a fixed 50 mV output step.
      - high

@@ -15,9 +15,30 @@ RIEVA is a micropower switched-capacitor band-pass filter for IHP SG13G2. It sel
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/rieva.toml` on this machine. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). RESULTS_RUN
+Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/rieva.toml` on this machine. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). The figures are from `.ci/run` on a fresh clone of commit 1fbd6ef, which took 1305 s on 8 cores; the longest runs were the six impulse runs, 437 to 471 s each on one core.
 
-RESULTS_TABLE
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| Q (pole fit, 200 cycles) | 13.48 to 14.48 dB | 14.058 dB (Q 5.04) | tt, 1 kHz | met at every corner and range (13.966 to 14.058 dB) |
+| f0 error | within 3% | +0.57% | tt, 250 Hz | met (0.013 to 0.57%) |
+| centre gain, tt | within 0.25 dB | +0.037 dB | tt, 1 kHz | met (-0.019 to +0.037 dB) |
+| centre gain, every corner | within 0.5 dB | +0.037 dB | tt, 1 kHz | met (-0.029 to +0.037 dB) |
+| OTA DC gain | at least 40 dB | 68.3 dB | fast | met |
+| OTA gain over 0.50 to 0.80 V (own row) | at least 40 dB | 63.5 dB | slow | met |
+| settling to 0.1% | at most 11 us | 9.10 us | slow, 1 kHz | met (8.76 to 9.10 us) |
+| phase margin | at least 60 deg | 82.8 deg | fast, 250 Hz | met |
+| output offset, mean and 3 sigma | within 10 mV | not judged | tt | 27 of 30 samples ran and gave 0.56 to 0.67 mV; 3 stopped in ngspice (pending) |
+| supply current with iref | at most 3 uA | 1.98 uA | tt | met |
+| input-referred noise (estimate) | at most 200 uVrms | 186.5 uVrms | fast, 1 kHz | met (89 to 186.5 uVrms) |
+| switch on-resistance (own row) | at most 50 kohm | 35.7 kohm | slow | met |
+| clock non-overlap (own row) | at least 5 ns | 11.9 ns | fast | met |
+| bottom-plate delay (own row) | at least 5 ns | 11.9 ns | fast | met |
+| p2_out skew (own row) | at least -3 ns | +0.51 ns | fast | met |
+| THD from the model (stretch) | at most -55 dBc | not measured | | the model is not built yet |
+| model Q against transistors | within 0.3 dB | not measured | | the model is not built yet |
+| range-control logic bench and flow (7 rows) | | not measured | | the logic is not built yet |
+
+That run ended in SIGNOFF FAIL, because the offset row was not yet on the pending list. With the row listed, the same results give SIGNOFF OPEN.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 

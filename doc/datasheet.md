@@ -40,7 +40,27 @@ vin is sampled at the end of p1, which follows the falling edge of clk. out_bp i
 
 ## Characteristics
 
-DATASHEET_TABLE
+Figures are from the schematic, from the fresh-clone CI run of commit 1fbd6ef (`signoff run signoff/rieva.toml`) at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C), in both ranges where the range matters.
+
+| parameter | min | typ (tt) | max | unit | notes |
+|---|---|---|---|---|---|
+| centre frequency, range_sel 0 | 1000.13 | 1000.39 | 1000.51 | Hz | pole fit to 200 samples of the impulse response |
+| centre frequency, range_sel 1 | 251.31 | 251.41 | 251.41 | Hz | f0 error at most +0.57% |
+| Q | 4.992 | 5.045 (1 kHz), 4.996 (250 Hz) | 5.045 | | 13.966 to 14.058 dB |
+| centre gain | -0.029 | +0.037 | +0.037 | dB | peak of the fitted transfer function |
+| supply current, iref included | | 1.98 | | uA | tt, clocked at 40 kHz |
+| input-referred noise, 20 Hz to 2 kHz, range_sel 0 | | | 186.5 | uVrms | estimate from kT/C and OTA .noise folded at 40 kHz |
+| input-referred noise, 20 Hz to 2 kHz, range_sel 1 | 89 | | | uVrms | estimate as above |
+| output offset at the end of p2 | 0.56 | 0.61 | 0.67 | mV | 27 of 30 mismatch samples at tt, sigma 0.019 mV |
+| hold-phase error on out_bp during p1 | -8.1 | -0.24 | 7.1 | mV | same 27 samples, sigma 4.0 mV |
+| integrator settling to 0.1% | | | 9.10 | us | 150 mV steps on every input branch |
+| OTA DC gain | 68.3 | 72.4 | | dB | output at vcm |
+| OTA DC gain, output 0.50 to 0.80 V | 63.5 | 71.0 | | dB | |
+| OTA phase margin, worst feedback configuration | 82.8 | | | deg | |
+| switch on-resistance, 0.45 to 0.85 V | | | 35.7 | kohm | |
+| clock non-overlap | 11.9 | | | ns | |
+
+The min and max columns hold the extremes over the three corners. The noise figures are estimates, because ngspice has no periodic noise analysis. Three of the 30 offset samples stopped in ngspice and gave no figure, so the offset row is not yet signed off.
 
 ## Impulse response
 
@@ -53,6 +73,7 @@ The plots show out_bp sampled at the end of p2 after a single 150 mV input sampl
 ## Limitations
 
 - Every figure is from the schematic with estimated wire loads. No block is drawn yet, so none comes from an extracted layout.
-- The input-referred noise is an estimate from kT/C and OTA .noise folded at the clock rate, because ngspice has no periodic noise analysis. It misses the 200 uVrms limit in the 1 kHz range.
+- The input-referred noise is an estimate from kT/C and OTA .noise folded at the clock rate, because ngspice has no periodic noise analysis.
+- Three of the 30 mismatch samples of the offset bench stop in ngspice at a clock edge, so the offset row is open although every completed sample is far inside its limit.
 - Output swing is checked through the OTA gain from 0.50 to 0.80 V. No transistor run of the whole filter at 300 mVpp has been made yet.
 - With no range-control logic yet, range_sel and clear must be driven as the benches drive them: range_sel changes only inside a clear pulse of at least four clock periods.
