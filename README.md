@@ -15,7 +15,7 @@ RIEVA is a micropower switched-capacitor band-pass filter for IHP SG13G2. It sel
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/rieva.toml` on this machine. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). The figures are from `.ci/run` on a fresh clone of commit 1fbd6ef, which took 1305 s on 8 cores; the longest runs were the six impulse runs, 437 to 471 s each on one core.
+Every figure below comes from the schematic (SPICE with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/rieva.toml` on this machine. `spice/c2_array.spice` is typed out by `spice/c2_array.py`; every other netlist is hand-written. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). The figures are from `.ci/run` on a fresh clone of commit 1fbd6ef, which took 1305 s on 8 cores; the longest runs were the six impulse runs, 437 to 471 s each on one core.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (hand-written SPICE with junction ar
 | model Q against transistors | within 0.3 dB | not measured | | the model is not built yet |
 | range-control logic bench and flow (7 rows) | | not measured | | the logic is not built yet |
 
-That run ended in SIGNOFF FAIL, because the offset row was not yet on the pending list. With the row listed, the same results give SIGNOFF OPEN.
+That run ended in SIGNOFF FAIL, because the offset row was not yet on the pending list. `.ci/run` on a fresh clone of commit b72b6ba, with the row listed, gave the same figures and ended in SIGNOFF OPEN after 1137 s.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
