@@ -58,7 +58,7 @@ def crossing(time, signal, index, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-# Leakage into the summing node moves the output by a few uV/us through a long phase,
+# Leakage into the OTA input node moves the output by a few uV/us through a long phase,
 # more than 0.1% of the step over 50 us. The final value is therefore the straight line
 # fitted to the last 25 us of the stretched phase, and its slope is printed as the drift.
 def settling(time, out, opened, closed):
