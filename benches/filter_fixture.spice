@@ -8,7 +8,7 @@ vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 10k
 
 * 40 kHz clock, high for p1
-vclk clk_source 0 pulse(0 {vdd} 0 10n 10n 12.49u 25u)
+.include clock_filter.spice
 rclk clk_source clk 1k
 
 * clear for the first four periods

@@ -39,10 +39,7 @@ vrange range_source 0 {range_sel*vdd}
 rrange range_source range_sel 1k
 
 * clock with p2 stretched at 162.5 us and 412.5 us, p1 at 275 us and 525 us
-* the windows open and close while the plain clock already has their level, so every edge stays 10 ns
-vclk_plain clk_plain 0 pulse(0 {vdd} 0 10n 10n 12.49u 25u)
-bclk clk_source 0 v = ((time > 170u && time < 220u) || (time > 420u && time < 470u)) ? 0 :
-+ (((time > 280u && time < 330u) || (time > 530u && time < 580u)) ? {vdd} : v(clk_plain))
+.include clock_settling.spice
 rclk clk_source clk 1k
 
 * steps of 150 mV, aligned so that the charges of both branches add

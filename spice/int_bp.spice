@@ -1,25 +1,9 @@
 .subckt int_bp in fb out c2l vcm p1 p1b p1d p1db p2 p2b p2d p2db clear vbp vbpc vbnc vbn vdd vss
 * holds in p1, integrates in p2
-xcore sum out c2l vcm p1 p1b p2 p2b clear vbp vbpc vbnc vbn vdd vss integrator
-
-* input, non-inverting
-xin_sample in_plate in p1d p1db vdd vss tgate
-xin_dump in_plate vcm p2d p2db vdd vss tgate
-xcin sum in_plate cap_cmim w=15.275u l=15.275u
-
-* damping, inverting and delay-free
-xdamp_reset damp_plate vcm p1d p1db vdd vss tgate
-xdamp_sample damp_plate out p2d p2db vdd vss tgate
-xcd sum damp_plate cap_cmim w=15.275u l=15.275u
-
-* loop from out_lp, inverting
-xloop_reset loop_plate vcm p1d p1db vdd vss tgate
-xloop_sample loop_plate fb p2d p2db vdd vss tgate
-xcc1_1 sum loop_plate cap_cmim w=15.275u l=15.275u
-xcc1_2 sum loop_plate cap_cmim w=15.275u l=15.275u
-xcc1_3 sum loop_plate cap_cmim w=15.275u l=15.275u
-xcc1_4 sum loop_plate cap_cmim w=15.275u l=15.275u
-xcc1_5 sum loop_plate cap_cmim w=15.275u l=15.275u
-* output load, 2 pF, narrows the hold-phase noise bandwidth of the OTA
-xnoise_load out vss cap_cmim w=36.515u l=36.515u
+xcore sum inm out c2l vcm p1 p1b p2 p2b clear vdd vss integrator
+* one and a half times the current of int_lp's amplifier, because int_bp drives the larger load
+xamp vcm inm out vbp vbpc vbnc vbn vdd vss ota_bp
+xbranches sum in fb out vcm p1d p1db p2d p2db vdd vss bp_branches
+xload out vss noise_load
+xwires sum inm out c2l vss wire_estimate
 .ends int_bp

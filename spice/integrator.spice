@@ -1,5 +1,4 @@
-.subckt integrator sum out c2l vcm hold holdb int intb clear vbp vbpc vbnc vbn vdd vss
-xamp vcm inm out vbp vbpc vbnc vbn vdd vss ota
+.subckt integrator sum inm out c2l vcm hold holdb int intb clear vdd vss
 
 * offset phase
 xsum_reset sum vcm hold holdb vdd vss tgate
@@ -18,10 +17,4 @@ xc2 c2l out c2_array
 xclear c2l out clear clearb vdd vss tgate
 xclear_n clearb clear vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xclear_p clearb clear vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* wire estimates
-xwire_sum sum vss cparasitic c=30f
-xwire_inm inm vss cparasitic c=10f
-xwire_out out vss cparasitic c=40f
-xwire_c2l c2l vss cparasitic c=30f
 .ends integrator

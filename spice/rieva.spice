@@ -1,5 +1,9 @@
 .include c2_array.spice
 .include integrator.spice
+.include wire_estimate.spice
+.include noise_load.spice
+.include bp_branches.spice
+.include lp_branch.spice
 .include range_bank.spice
 .include int_bp.spice
 .include int_lp.spice
