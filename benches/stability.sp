@@ -1,112 +1,82 @@
 ota loop gain in both phases of both integrators
 
-* The loop is broken at each ota inverting input by a tian probe (a zero-volt source in series and a
-* current source at the gate side), so the capacitor network keeps its loading. The 1 gohm resistors
-* give the floating plates a dc path and act only below a few khz. With 1 tohm the operating point
-* needs the transient fallback.
+* Each configuration is one integrator built from the project's own cells with its switches held
+* in one phase. The loop is broken at the ota inverting input by a tian probe (a zero-volt source in
+* series and a current source at the gate side), so the capacitor network keeps its loading. The
+* 1 gohm resistors give the floating plates a dc path and act only below a few khz.
 
-.param range_value = {range_sel}
-.param unit_side = 15.275u
-.param c2_side = {unit_side * sqrt(31.6 * (1 + 3 * range_value))}
+.include ../spice/rieva.spice
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vss vss 0 0
 vvcm vcm 0 {vcm}
-iref_bp_int vdd iref_bp_int dc 100n
-iref_bp_hold vdd iref_bp_hold dc 100n
-iref_lp_int vdd iref_lp_int dc 100n
-iref_lp_hold vdd iref_lp_hold dc 100n
-xbias_bp_int iref_bp_int vbp1 vbpc1 vbnc1 vbn1 vdd vss bias
-xbias_bp_hold iref_bp_hold vbp2 vbpc2 vbnc2 vbn2 vdd vss bias
-xbias_lp_int iref_lp_int vbp3 vbpc3 vbnc3 vbn3 vdd vss bias
-xbias_lp_hold iref_lp_hold vbp4 vbpc4 vbnc4 vbn4 vdd vss bias
+vrange range_sel 0 {range_sel*vdd}
 
-* int_bp integrating (p2)
-xamp_bp_int vcm inm_bp_int out_bp_int vbp1 vbpc1 vbnc1 vbn1 vdd vss ota
+* bp_int
+iref_bp_int vdd iref_bp_int dc 100n
+xbias_bp_int iref_bp_int vbp_bp_int vbpc_bp_int vbnc_bp_int vbn_bp_int vdd vss bias
+xamp_bp_int vcm inm_bp_int out_bp_int vbp_bp_int vbpc_bp_int vbnc_bp_int vbn_bp_int vdd vss ota_bp
 vprobe_bp_int inm_bp_int fb_bp_int dc 0 ac 0
 iprobe_bp_int 0 inm_bp_int dc 0 ac 0
-xc2_bp_int c2l_bp_int out_bp_int cap_cmim w={c2_side} l={c2_side}
-xs_c2_bp_int c2l_bp_int sum_bp_int vdd vss vdd vss tgate
-xcd_bp_int sum_bp_int cdl_bp_int cap_cmim w={unit_side} l={unit_side}
-xs_cd_bp_int cdl_bp_int out_bp_int vdd vss vdd vss tgate
-xcin_bp_int sum_bp_int cinl_bp_int cap_cmim w={unit_side} l={unit_side}
-xs_cin_bp_int cinl_bp_int vcm vdd vss vdd vss tgate
-xcc1_bp_int sum_bp_int cc1l_bp_int cap_cmim w={unit_side*sqrt(5)} l={unit_side*sqrt(5)}
-xs_cc1_bp_int cc1l_bp_int vcm vdd vss vdd vss tgate
-xc3_bp_int fb_bp_int sum_bp_int cap_cmim w={unit_side*sqrt(2)} l={unit_side*sqrt(2)}
-xc4_bp_int c4a_bp_int out_bp_int cap_cmim w={unit_side*sqrt(2)} l={unit_side*sqrt(2)}
-xs_c4_bp_int c4a_bp_int vcm vdd vss vdd vss tgate
-xcc2_bp_int lpsum_bp_int cc2l_bp_int cap_cmim w={unit_side*sqrt(5)} l={unit_side*sqrt(5)}
-xs_cc2_bp_int cc2l_bp_int out_bp_int vdd vss vdd vss tgate
-xs_lpsum_bp_int lpsum_bp_int vcm vdd vss vdd vss tgate
-* 0.5 pF pin load and the 2 pF noise load inside int_bp
-xload_bp_int vss out_bp_int cap_cmim w=40.825u l=40.825u
-xwire_sum_bp_int sum_bp_int vss cparasitic c=30f
-xwire_inm_bp_int fb_bp_int vss cparasitic c=10f
-xwire_out_bp_int out_bp_int vss cparasitic c=40f
+xcore_bp_int sum_bp_int fb_bp_int out_bp_int c2l_bp_int vcm vss vdd vdd vss vss vdd vss integrator
+xwires_bp_int sum_bp_int fb_bp_int out_bp_int c2l_bp_int vss wire_estimate
+xload_bp_int out_bp_int vss noise_load
+xbank_bp_int c2l_bp_int out_bp_int range_sel vdd vss range_bank
+xbranches_bp_int sum_bp_int vcm vcm out_bp_int vcm vss vdd vdd vss vdd vss bp_branches
+* int_lp samples out_bp through cc2 in p2, and the pin load
+xnext_bp_int vcm out_bp_int vcm vss vdd vdd vss vdd vss lp_branch
+cpin_bp_int out_bp_int 0 0.5p
 rdc_sum_bp_int sum_bp_int vcm 1e9
 rdc_inm_bp_int fb_bp_int out_bp_int 1e9
 
-* int_bp holding (p1)
-xamp_bp_hold vcm inm_bp_hold out_bp_hold vbp2 vbpc2 vbnc2 vbn2 vdd vss ota
+* bp_hold
+iref_bp_hold vdd iref_bp_hold dc 100n
+xbias_bp_hold iref_bp_hold vbp_bp_hold vbpc_bp_hold vbnc_bp_hold vbn_bp_hold vdd vss bias
+xamp_bp_hold vcm inm_bp_hold out_bp_hold vbp_bp_hold vbpc_bp_hold vbnc_bp_hold vbn_bp_hold vdd vss ota_bp
 vprobe_bp_hold inm_bp_hold fb_bp_hold dc 0 ac 0
 iprobe_bp_hold 0 inm_bp_hold dc 0 ac 0
-xc4_bp_hold c4a_bp_hold out_bp_hold cap_cmim w={unit_side*sqrt(2)} l={unit_side*sqrt(2)}
-xs_c4_bp_hold c4a_bp_hold fb_bp_hold vdd vss vdd vss tgate
-xc3_bp_hold fb_bp_hold sum_bp_hold cap_cmim w={unit_side*sqrt(2)} l={unit_side*sqrt(2)}
-xs_sum_bp_hold sum_bp_hold vcm vdd vss vdd vss tgate
-xcd_bp_hold sum_bp_hold cdl_bp_hold cap_cmim w={unit_side} l={unit_side}
-xs_cd_bp_hold cdl_bp_hold vcm vdd vss vdd vss tgate
-xcin_bp_hold sum_bp_hold cinl_bp_hold cap_cmim w={unit_side} l={unit_side}
-xs_cin_bp_hold cinl_bp_hold vcm vdd vss vdd vss tgate
-xcc1_bp_hold sum_bp_hold cc1l_bp_hold cap_cmim w={unit_side*sqrt(5)} l={unit_side*sqrt(5)}
-xs_cc1_bp_hold cc1l_bp_hold vcm vdd vss vdd vss tgate
-xc2_bp_hold c2l_bp_hold out_bp_hold cap_cmim w={c2_side} l={c2_side}
-xwire_c2l_bp_hold c2l_bp_hold vss cparasitic c=30f
-xload_bp_hold vss out_bp_hold cap_cmim w=40.825u l=40.825u
-xwire_sum_bp_hold sum_bp_hold vss cparasitic c=30f
-xwire_inm_bp_hold fb_bp_hold vss cparasitic c=10f
-xwire_out_bp_hold out_bp_hold vss cparasitic c=40f
+xcore_bp_hold sum_bp_hold fb_bp_hold out_bp_hold c2l_bp_hold vcm vdd vss vss vdd vss vdd vss integrator
+xwires_bp_hold sum_bp_hold fb_bp_hold out_bp_hold c2l_bp_hold vss wire_estimate
+xload_bp_hold out_bp_hold vss noise_load
+xbank_bp_hold c2l_bp_hold out_bp_hold range_sel vdd vss range_bank
+xbranches_bp_hold sum_bp_hold vcm vcm out_bp_hold vcm vdd vss vss vdd vdd vss bp_branches
+xnext_bp_hold vcm out_bp_hold vcm vdd vss vss vdd vdd vss lp_branch
+cpin_bp_hold out_bp_hold 0 0.5p
 rdc_c2l_bp_hold c2l_bp_hold vcm 1e9
 rdc_inm_bp_hold fb_bp_hold out_bp_hold 1e9
 
-* int_lp integrating (p1)
-xamp_lp_int vcm inm_lp_int out_lp_int vbp3 vbpc3 vbnc3 vbn3 vdd vss ota
+* lp_int
+iref_lp_int vdd iref_lp_int dc 100n
+xbias_lp_int iref_lp_int vbp_lp_int vbpc_lp_int vbnc_lp_int vbn_lp_int vdd vss bias
+xamp_lp_int vcm inm_lp_int out_lp_int vbp_lp_int vbpc_lp_int vbnc_lp_int vbn_lp_int vdd vss ota
 vprobe_lp_int inm_lp_int fb_lp_int dc 0 ac 0
 iprobe_lp_int 0 inm_lp_int dc 0 ac 0
-xc2_lp_int c2l_lp_int out_lp_int cap_cmim w={c2_side} l={c2_side}
-xs_c2_lp_int c2l_lp_int sum_lp_int vdd vss vdd vss tgate
-xcc2_lp_int sum_lp_int cc2l_lp_int cap_cmim w={unit_side*sqrt(5)} l={unit_side*sqrt(5)}
-xs_cc2_lp_int cc2l_lp_int vcm vdd vss vdd vss tgate
-xc3_lp_int fb_lp_int sum_lp_int cap_cmim w={unit_side*sqrt(2)} l={unit_side*sqrt(2)}
-xc4_lp_int c4a_lp_int out_lp_int cap_cmim w={unit_side*sqrt(2)} l={unit_side*sqrt(2)}
-xs_c4_lp_int c4a_lp_int vcm vdd vss vdd vss tgate
-xpad_lp_int out_lp_int vss cparasitic c=100f
-xwire_sum_lp_int sum_lp_int vss cparasitic c=30f
-xwire_inm_lp_int fb_lp_int vss cparasitic c=10f
-xwire_out_lp_int out_lp_int vss cparasitic c=40f
+xcore_lp_int sum_lp_int fb_lp_int out_lp_int c2l_lp_int vcm vss vdd vdd vss vss vdd vss integrator
+xwires_lp_int sum_lp_int fb_lp_int out_lp_int c2l_lp_int vss wire_estimate
+xload_lp_int out_lp_int vss noise_load
+xbank_lp_int c2l_lp_int out_lp_int range_sel vdd vss range_bank
+xbranch_lp_int sum_lp_int vcm vcm vdd vss vss vdd vdd vss lp_branch
+* int_bp's loop branch is parked on vcm in p1, and the pad load
+xnext_lp_int vcm vcm out_lp_int vcm vcm vdd vss vss vdd vdd vss bp_branches
+cpad_lp_int out_lp_int 0 0.1p
 rdc_sum_lp_int sum_lp_int vcm 1e9
 rdc_inm_lp_int fb_lp_int out_lp_int 1e9
 
-* int_lp holding (p2), loaded by the int_bp loop branch
-xamp_lp_hold vcm inm_lp_hold out_lp_hold vbp4 vbpc4 vbnc4 vbn4 vdd vss ota
+* lp_hold
+iref_lp_hold vdd iref_lp_hold dc 100n
+xbias_lp_hold iref_lp_hold vbp_lp_hold vbpc_lp_hold vbnc_lp_hold vbn_lp_hold vdd vss bias
+xamp_lp_hold vcm inm_lp_hold out_lp_hold vbp_lp_hold vbpc_lp_hold vbnc_lp_hold vbn_lp_hold vdd vss ota
 vprobe_lp_hold inm_lp_hold fb_lp_hold dc 0 ac 0
 iprobe_lp_hold 0 inm_lp_hold dc 0 ac 0
-xc4_lp_hold c4a_lp_hold out_lp_hold cap_cmim w={unit_side*sqrt(2)} l={unit_side*sqrt(2)}
-xs_c4_lp_hold c4a_lp_hold fb_lp_hold vdd vss vdd vss tgate
-xc3_lp_hold fb_lp_hold sum_lp_hold cap_cmim w={unit_side*sqrt(2)} l={unit_side*sqrt(2)}
-xs_sum_lp_hold sum_lp_hold vcm vdd vss vdd vss tgate
-xcc2_lp_hold sum_lp_hold cc2l_lp_hold cap_cmim w={unit_side*sqrt(5)} l={unit_side*sqrt(5)}
-xs_cc2_lp_hold cc2l_lp_hold vcm vdd vss vdd vss tgate
-xc2_lp_hold c2l_lp_hold out_lp_hold cap_cmim w={c2_side} l={c2_side}
-xwire_c2l_lp_hold c2l_lp_hold vss cparasitic c=30f
-xcc1_lp_hold vcm cc1l_lp_hold cap_cmim w={unit_side*sqrt(5)} l={unit_side*sqrt(5)}
-xs_cc1_lp_hold cc1l_lp_hold out_lp_hold vdd vss vdd vss tgate
-xpad_lp_hold out_lp_hold vss cparasitic c=100f
-xwire_sum_lp_hold sum_lp_hold vss cparasitic c=30f
-xwire_inm_lp_hold fb_lp_hold vss cparasitic c=10f
-xwire_out_lp_hold out_lp_hold vss cparasitic c=40f
+xcore_lp_hold sum_lp_hold fb_lp_hold out_lp_hold c2l_lp_hold vcm vdd vss vss vdd vss vdd vss integrator
+xwires_lp_hold sum_lp_hold fb_lp_hold out_lp_hold c2l_lp_hold vss wire_estimate
+xload_lp_hold out_lp_hold vss noise_load
+xbank_lp_hold c2l_lp_hold out_lp_hold range_sel vdd vss range_bank
+xbranch_lp_hold sum_lp_hold vcm vcm vss vdd vdd vss vdd vss lp_branch
+* cc1 of int_bp samples out_lp in p2 into int_bp's virtual ground
+xnext_lp_hold vcm vcm out_lp_hold vcm vcm vss vdd vdd vss vdd vss bp_branches
+cpad_lp_hold out_lp_hold 0 0.1p
 rdc_c2l_lp_hold c2l_lp_hold vcm 1e9
 rdc_inm_lp_hold fb_lp_hold out_lp_hold 1e9
 
