@@ -57,9 +57,13 @@ rin_b in_b_source in_b 10k
 * start from empty capacitors: the operating point of the floating plates is undefined, and the
 * transient fallback left states that stalled ngspice at later clock edges
 save v(out_a) v(a_p2) v(out_b) v(b_p1)
+* drain currents of the four cascodes of each ota, for the least current during the steps
+save @n.xband_a.xamp.xcas_p.nsg13_lv_pmos[ids] @n.xband_a.xamp.xcas_m.nsg13_lv_pmos[ids] @n.xband_a.xamp.xncas_p.nsg13_lv_nmos[ids] @n.xband_a.xamp.xncas_m.nsg13_lv_nmos[ids]
+save @n.xlow_b.xamp.xcas_p.nsg13_lv_pmos[ids] @n.xlow_b.xamp.xcas_m.nsg13_lv_pmos[ids] @n.xlow_b.xamp.xncas_p.nsg13_lv_nmos[ids] @n.xlow_b.xamp.xncas_m.nsg13_lv_nmos[ids]
 tran 20n 600u 140u 0.1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(out_a) v(a_p2) v(out_b) v(b_p1)
+wrdata cascodes.txt @n.xband_a.xamp.xcas_p.nsg13_lv_pmos[ids] @n.xband_a.xamp.xcas_m.nsg13_lv_pmos[ids] @n.xband_a.xamp.xncas_p.nsg13_lv_nmos[ids] @n.xband_a.xamp.xncas_m.nsg13_lv_nmos[ids] @n.xlow_b.xamp.xcas_p.nsg13_lv_pmos[ids] @n.xlow_b.xamp.xcas_m.nsg13_lv_pmos[ids] @n.xlow_b.xamp.xncas_p.nsg13_lv_nmos[ids] @n.xlow_b.xamp.xncas_m.nsg13_lv_nmos[ids]
 .endc
 .end

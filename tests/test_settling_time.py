@@ -33,8 +33,33 @@ def write_case(path, bp_taus, lp_taus, bp_steps=(0.03, -0.03), lp_steps=(0.03, -
     return path
 
 
-def run(path):
-    done = subprocess.run([sys.executable, str(SCRIPT), "--data", str(path)], capture_output=True, text=True)
+DEVICES = ("xcas_p", "xcas_m", "xncas_p", "xncas_m")
+
+
+def write_cascodes(path, dips=None, omit=None):
+    """Cascode currents of 200 nA, each dipping to a given current at a given time."""
+    time = np.arange(0, 400e-6, STEP)
+    names, columns = [], []
+    for amplifier in ("xband_a", "xlow_b"):
+        for device in DEVICES:
+            key = f"{amplifier}.{device}"
+            if key == omit:
+                continue
+            kind = "pmos" if device.startswith("xcas") else "nmos"
+            current = np.full_like(time, 200e-9)
+            for when, least in (dips or {}).get(key, []):
+                current[np.argmin(abs(time - when))] = least
+            names.append(f"@n.{amplifier}.xamp.{device}.nsg13_lv_{kind}[ids]")
+            columns.append(-current if kind == "pmos" else current)
+    np.savetxt(path, np.c_[time, np.array(columns).T], header=" ".join(["time", *names]), comments="")
+    return path
+
+
+def run(path, cascodes=None):
+    if cascodes is None:
+        cascodes = write_cascodes(Path(path).with_name("cascodes.txt"))
+    done = subprocess.run([sys.executable, str(SCRIPT), "--data", str(path), "--cascodes", str(cascodes)],
+                          capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     return done.returncode, {name: float(value) for name, value in figures.items()}, done.stderr
 
@@ -111,3 +136,40 @@ def test_two_steps_of_one_sign_fail(tmp_path):
     path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6), bp_steps=(0.03, 0.03))
     code, figures, _ = run(path)
     assert code != 0 and not figures
+
+
+def test_least_cascode_current_is_read_inside_the_stretched_phases(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
+    # int_bp settles from 20 to 80 us and from 220 to 280 us, int_lp from 120 to 180 and 320 to 380 us
+    dips = {"xband_a.xcas_m": [(230e-6, 40e-9), (100e-6, 1e-9)], "xlow_b.xncas_p": [(125e-6, 70e-9)],
+            "xlow_b.xcas_p": [(325e-6, 90e-9)]}
+    code, figures, _ = run(path, write_cascodes(tmp_path / "cascodes.txt", dips))
+    assert code == 0
+    assert figures["bp_xcas_m_min_na"] == pytest.approx(40, rel=1e-6)
+    assert figures["bp_xcas_p_min_na"] == pytest.approx(200, rel=1e-6)
+    assert figures["bp_cascode_min_na"] == pytest.approx(40, rel=1e-6)
+    assert figures["lp_cascode_min_na"] == pytest.approx(70, rel=1e-6)
+    assert figures["lp_xcas_p_min_na"] == pytest.approx(90, rel=1e-6)
+    assert figures["cascode_min_na"] == pytest.approx(40, rel=1e-6)
+
+
+def test_least_cascode_current_is_the_lower_in_either_order(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
+    first = run(path, write_cascodes(tmp_path / "one.txt", {"xband_a.xncas_p": [(30e-6, 30e-9)],
+                                                             "xlow_b.xncas_m": [(130e-6, 60e-9)]}))[1]
+    second = run(path, write_cascodes(tmp_path / "two.txt", {"xband_a.xncas_p": [(30e-6, 60e-9)],
+                                                              "xlow_b.xncas_m": [(130e-6, 30e-9)]}))[1]
+    assert first["cascode_min_na"] == pytest.approx(30) and second["cascode_min_na"] == pytest.approx(30)
+    assert first["lp_cascode_min_na"] == pytest.approx(60) and second["bp_cascode_min_na"] == pytest.approx(60)
+
+
+def test_missing_cascode_file_fails(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
+    code, figures, message = run(path, tmp_path / "absent.txt")
+    assert code != 0 and not figures and "can't read" in message
+
+
+def test_missing_cascode_column_fails(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
+    code, figures, message = run(path, write_cascodes(tmp_path / "cascodes.txt", omit="xlow_b.xncas_m"))
+    assert code != 0 and not figures and "xlow_b.xamp.xncas_m" in message

@@ -17,6 +17,8 @@ FINAL_WINDOW_S = 25e-6
 LEAST_STEP_V = 1e-3
 
 INTEGRATORS = {"bp": ("v(out_a)", "v(a_p2)"), "lp": ("v(out_b)", "v(b_p1)")}
+AMPLIFIERS = {"bp": "xband_a.xamp", "lp": "xlow_b.xamp"}
+CASCODES = ("xcas_p", "xcas_m", "xncas_p", "xncas_m")
 
 
 class MeasurementError(Exception):
@@ -78,13 +80,45 @@ def settling(time, out, opened, closed):
     return settled - opened, change, slope
 
 
+def stretched_phases(columns, phase):
+    time = columns["time"]
+    return [(a, b) for a, b in high_intervals(time, columns[phase]) if b - a > STRETCHED_S]
+
+
+def cascode_column(cascodes, amplifier, device):
+    matches = [name for name in cascodes if f".{amplifier}.{device}." in name and name.endswith("[ids]")]
+    if len(matches) != 1:
+        raise MeasurementError(f"the cascode data has {len(matches)} columns for {amplifier}.{device}")
+    return cascodes[matches[0]]
+
+
+def least_cascode_currents(columns, cascodes):
+    """Least drain current of each cascode while its integrator settles a stretched phase."""
+    figures = {}
+    for name, (_, phase) in INTEGRATORS.items():
+        windows = stretched_phases(columns, phase)
+        inside = np.zeros(len(cascodes["time"]), dtype=bool)
+        for opened, closed in windows:
+            inside |= (cascodes["time"] >= opened) & (cascodes["time"] <= closed)
+        if np.count_nonzero(inside) < 10:
+            raise MeasurementError(f"the cascode data has too few points in the stretched phases of {name}")
+        least = []
+        for device in CASCODES:
+            current = np.abs(cascode_column(cascodes, AMPLIFIERS[name], device)[inside]).min()
+            figures[f"{name}_{device}_min_na"] = current * 1e9
+            least.append(current * 1e9)
+        figures[f"{name}_cascode_min_na"] = min(least)
+    figures["cascode_min_na"] = min(figures[f"{name}_cascode_min_na"] for name in INTEGRATORS)
+    return figures
+
+
 def measure(columns):
     time = columns["time"]
     figures, times = {}, []
     for name, (output, phase) in INTEGRATORS.items():
         if output not in columns or phase not in columns:
             raise MeasurementError(f"the data has no {output} or {phase}")
-        stretched = [(a, b) for a, b in high_intervals(time, columns[phase]) if b - a > STRETCHED_S]
+        stretched = stretched_phases(columns, phase)
         results = [settling(time, columns[output], a, b) for a, b in stretched]
         directions = sorted(np.sign(change) for _, change, _ in results)
         if directions != [-1, 1]:
@@ -102,10 +136,15 @@ def measure(columns):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", help="wrdata file (default: $SIGNOFF_DIR/settling.txt)")
+    parser.add_argument("--cascodes", help="wrdata file of cascode currents (default: $SIGNOFF_DIR/cascodes.txt)")
     arguments = parser.parse_args()
-    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "settling.txt")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = arguments.data or os.path.join(folder, "settling.txt")
+    cascode_path = arguments.cascodes or os.path.join(folder, "cascodes.txt")
     try:
-        figures = measure(read_columns(path))
+        columns = read_columns(path)
+        figures = measure(columns)
+        figures.update(least_cascode_currents(columns, read_columns(cascode_path)))
     except MeasurementError as error:
         print(f"settling_time: {error}", file=sys.stderr)
         return 1
