@@ -4,15 +4,15 @@ SIM := signoff sim $(CONFIG) -j $(JOBS)
 BENCHES := impulse offset supply settling stability ota_dc noise_estimate clockgen tgate
 FILTER_RUNS := build/filter/spec/impulse
 
-.PHONY: all filter test unit signoff $(BENCHES) crossings clean
+.PHONY: all filter test unit signoff $(BENCHES) crossings swing clean
 
 all: filter
 
 # main job: whole filter at tt, both ranges, with the impulse-response plots
 filter:
 	$(SIM) impulse --corner tt --out build/filter
-	python3 tools/sampled_fit.py impulse --data "$(firstword $(wildcard $(FILTER_RUNS)/tt_range_sel_0*/samples.txt))" --plot doc/plots/impulse_1khz_tt.png
-	python3 tools/sampled_fit.py impulse --data "$(firstword $(wildcard $(FILTER_RUNS)/tt_range_sel_1*/samples.txt))" --plot doc/plots/impulse_250hz_tt.png
+	python3 tools/sampled_fit.py impulse --data "$$(ls $(FILTER_RUNS)/tt_range_sel_0*/samples.txt | head -n 1)" --plot doc/plots/impulse_1khz_tt.png
+	python3 tools/sampled_fit.py impulse --data "$$(ls $(FILTER_RUNS)/tt_range_sel_1*/samples.txt | head -n 1)" --plot doc/plots/impulse_250hz_tt.png
 
 test: unit signoff
 
@@ -25,6 +25,16 @@ signoff:
 # one bench at every corner of its rows
 $(BENCHES):
 	$(SIM) $@ --out build/bench/$@
+
+# records outside CI
+CROSSING_BENCHES := ota_dc stability clockgen tgate supply settling noise_estimate
+
+crossings:
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings
+	python3 tools/crossings_table.py build/crossings/spec/values.csv > doc/crossings.md
+
+swing:
+	signoff sim signoff/crossings.toml swing --corner tt,slow_hot -j $(JOBS) --out build/swing
 
 clean:
 	rm -rf build

@@ -17,8 +17,7 @@ rclear clear_source clear 1k
 vrange range_source 0 {range_sel*vdd}
 rrange range_source range_sel 1k
 
-* one input sample, taken at the end of p1 at 262.5 us
-vvin vin_source 0 pulse({vcm} {vcm+pulse_height} 255u 10n 10n 15u 1)
+* input from a 10 kohm source, its waveform set by each bench
 rvin vin_source vin 10k
 
 * loads
