@@ -1,0 +1,10 @@
+* capacitor corners with the kit's typical and best-case values, for the corner reader
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.param cap_cpara  = 1.0
+.ENDL cap_typ
+
+.LIB cap_bcs
+.param cap_carea = 0.9*1.5E-15
+.param cap_cpara  = 0.9
+.ENDL cap_bcs
