@@ -5,7 +5,7 @@ RIEVA output swing and distortion at f0
 * 150 mV at f0 gives 300 mVpp at out_bp
 vvin vin_source 0 sin({vcm} {amplitude} {range_sel ? 250 : 1000} 0)
 
-* five time constants of the pole pair (Q / pi f0) before a record of 320 samples
+* five time constants of the pole pair (Q / pi f0) before a record of 160 samples
 .csparam stop_time = {range_sel ? 40m : 12m}
 
 .control

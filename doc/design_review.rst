@@ -60,8 +60,9 @@ First review
      - medium
      - Branches carry a third of the tail, so a cascode starves only when the
        pair is steered by more than two thirds.
-     - settling (least cascode current, see the pending list while it is not
-       printed)
+     - settling, which prints the least drain current of each cascode during
+       the steps (``cascode_min_na``). The steps do starve the PMOS cascodes
+       (see the failure notes), and settling is met regardless.
    * - 6
      - Noise at 1 kHz was 230 uVrms at 27 C with Cu of 250 fF.
      - high
@@ -113,3 +114,76 @@ Second review
        ``p2_out``, and out_bp is valid at its falling edge, which follows the
        rising edge of clk. The benches sample out_bp on this pin.
      - impulse and offset, which sample on ``p2_out``
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed by reading its netlists, benches and
+measurements, rerunning CI on a fresh clone and simulating outside CI. Each
+finding below was repaired, and each names what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Offset samples 5, 11 and 23 and a 1 kHz sine run at tt stopped with
+       "timestep too small" at exact multiples of 25 us. The PULSE clock lost
+       the breakpoint at the end of some rising edges, and ngspice took the
+       10 ns edge in one step.
+     - high
+     - Every bench clock is a PWL source that lists both ends of every edge
+       in absolute time, typed out by ``benches/clocks.py``. The step cap of
+       the whole-filter benches rose from 0.1 us to 1 us after a comparison
+       of the two (see the failure notes).
+     - offset (all 30 samples), impulse, supply, swing
+   * - R2
+     - The noise estimate left out the kT/C of the C4-to-inm and C2-to-sum
+       switches and treated out_lp as stiff when int_lp's C4 is sampled. Its
+       capacitances were constants of the script.
+     - high
+     - Every switch that opens is counted, and the capacitances are read from
+       the netlist that the bench is given, schematic or extracted. Both
+       integrators carry a 3 pF noise load.
+     - noise_estimate at every corner and range, with tests on a netlist with
+       Cd doubled and on a netlist that lacks a capacitor
+   * - R3
+     - At ss, 1.08 V, 70 C int_bp settled in 11.17 us (1 kHz) and 11.32 us
+       (250 Hz) against 11 us.
+     - high
+     - int_bp has its own OTA at one and a half times the current
+       (``ota_bp``), and int_lp, which had settling to spare, carries a noise
+       load.
+     - settling_slow_hot_us (slow corner at 70 C, both ranges) and the
+       crossings record
+   * - R4
+     - The stability deck copied the capacitor network by hand.
+     - medium
+     - The deck is built from the integrator, branch, noise-load and
+       range-bank cells with their switches held in each phase.
+     - stability
+   * - R5
+     - CI time had little room for the extracted core, its configuration and
+       the faults.
+     - medium
+     - Faults aim at short benches, and the whole-filter benches run with a
+       1 us step cap.
+     - CI wall time in the README
+   * - R6
+     - out_bp rings by 0.8 to 1.4 mV after clear falls, more than the whole
+       250 Hz impulse response.
+     - low
+     - The pole fit separates the ringing from the impulse response, and the
+       datasheet states it.
+     - impulse (``free_mv``)
+   * - R7
+     - ``make filter`` exited 2 on a fresh clone because the Makefile expanded
+       its wildcard for the run folders before the runs existed.
+     - medium
+     - The recipe finds the run folders when it runs.
+     - ``make filter`` on a fresh clone

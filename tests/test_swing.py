@@ -57,14 +57,16 @@ def test_swing_figures(range_sel):
 
 
 def test_growing_amplitude_is_reported():
-    figures = swing.swing(cycles(0.15, 0.15, growth=0.1))
-    assert figures["settle_pct"] > 2
+    # the envelope grows by half over 1000 samples, so the last 160 samples hold 1.4% more than
+    # the 160 that end 40 samples earlier
+    figures = swing.swing(cycles(0.15, 0.15, growth=0.5))
+    assert figures["settle_pct"] == pytest.approx(100 * (1 + 0.5 * 919.5 / 1000) / (1 + 0.5 * 879.5 / 1000) - 100, rel=0.02)
 
 
 def test_short_record_fails():
     short = cycles(0.15, 0.15)
     for key in ("out", "vcm", "input"):
-        short[key] = short[key][:500]
+        short[key] = short[key][:199]
     with pytest.raises(FitError):
         swing.swing(short)
 

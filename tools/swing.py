@@ -8,7 +8,8 @@ import numpy as np
 from coherent_dft import RecordError, thd_dbc, tone
 from sampled_fit import F_NOMINAL, FitError, read_samples, sample_cycles
 
-RECORD = 320
+RECORD = 160
+SHIFT = 40
 
 
 def swing(cycles):
@@ -19,13 +20,13 @@ def swing(cycles):
         raise FitError(f"{per_period:.2f} samples a period of {f0:g} Hz is not a whole number")
     per_period = int(round(per_period))
     periods = RECORD // per_period
-    if len(cycles["out"]) < 2 * RECORD:
-        raise FitError(f"only {len(cycles['out'])} cycles recorded, {2 * RECORD} needed")
+    if len(cycles["out"]) < RECORD + SHIFT:
+        raise FitError(f"only {len(cycles['out'])} cycles recorded, {RECORD + SHIFT} needed")
 
-    # the record before the last shows whether the amplitude has settled
+    # a record taken SHIFT samples earlier shows whether the amplitude has settled
     out = cycles["out"] - cycles["vcm"]
     last = tone(out[-RECORD:], periods)
-    before = tone(out[-2 * RECORD:-RECORD], periods)
+    before = tone(out[-RECORD - SHIFT:-SHIFT], periods)
     source = tone(cycles["input"][-RECORD:], periods)
     return {
         "out_mvpp": 2e3 * abs(last[1]),

@@ -20,8 +20,10 @@ The OTA gain was 56 dB at ff, 70 C because the bottom mirror was in triode: the 
 ## Stability bench operating point
 With 1 Tohm DC paths on the floating capacitor nodes, the operating point of the stability bench failed and ngspice fell back to a transient one. Paths of 1 Gohm converge and move the phase margins by less than 0.01 degree.
 
-## Transient runs stall at clock edges (open)
-Whole-filter runs stop with "timestep too small" at a rising clk edge, with the clock generator's input node named as the trouble, at times from 0.18 to 4.9 ms. The failing time of a given run does not move with the integration method (gear or trap), so the circuit's state sets it rather than the step control. In the first full run 5 of 30 offset samples stopped, two of them already in the transient operating point that ngspice falls back to, because the floating capacitor plates leave the DC operating point undefined. A gmin of 1e-10 or a 1 Gohm shunt on every node made those runs pass but moved the output by 40 mV and more, since the plates are high-impedance nodes, so neither was kept. Starting from empty capacitors (uic) with the time step capped at 0.1 us completed those five samples and all six impulse runs, but after the 2 pF noise load was added another 3 of 30 offset samples stopped (fresh-clone CI run of commit 1fbd6ef). Tighter chgtol, trap, and gmin of 3e-12 or 1e-11 did not help. The cause is not found yet, and the offset row stays on the pending list.
+## Transient runs stall at clock edges
+Whole-filter runs stopped with "timestep too small" at a rising clk edge, at times from 0.18 to 4.9 ms, and 3 of 30 offset samples gave no figure (fresh-clone CI run of commit 1fbd6ef). The failing time did not move with the integration method, gmin or chgtol. The cause was the bench clock. ngspice reads the 25 us period of a PULSE source as 2.4999999999999998e-05, so at some edges the accepted time lands one ULP below a multiple of the period, the source files its next breakpoint 4e-20 s ahead, and ngspice drops it as closer than its least breakpoint spacing. The first step after the edge is then 10 ns, the whole rise in one step, and Newton fails. A tmax of 0.0997 us only moved the lost breakpoints to other edges. Every bench clock is now a PWL source that lists both ends of every edge in absolute time, typed out by `benches/clocks.py`.
+
+With the PWL clock the impulse run of the old circuit (tt, 1 kHz) read Q of 14.0568 dB, f0 of 1000.37 Hz and a centre gain of 0.0363 dB, against 14.058 dB, 1000.39 Hz and 0.037 dB with the PULSE clock. The same run with a step cap of 1 us in place of 0.1 us read 14.0514 dB, 1000.37 Hz and 0.0311 dB, within 0.006 dB of the 0.1 us run, and took 337 s of CPU against 422 s (runs outside CI on the circuit of commit 26b073a). The whole-filter benches now cap their step at 1 us. The settling bench keeps 0.1 us, because it reads the output inside a phase.
 
 ## Centre gain of the 250 Hz range read 5.5 dB high
 The first pole fit took the samples after the pulse as one mode plus DC. After clear the loop still rings with a few tenths of a millivolt, and in the 250 Hz range, where 200 cycles are only 1.25 periods of f0, that ringing carried 0.3 mV against a 1.2 mV response and the fit read a centre gain of +5.5 dB (impulse, tt and fast). The fit now takes five cycles before the pulse and solves for the free response and the impulse response with one common pole pair. The same runs then read -0.01 and +0.03 dB.
@@ -31,3 +33,19 @@ In a stretched integration phase the integrator output drifted by about 6 uV/us 
 
 ## Noise above 200 uVrms in the 1 kHz range
 The first noise estimate was 201.8 uVrms at tt and 228.2 uVrms at fast in the 1 kHz range (noise_estimate). The largest term was the int_bp OTA noise that C3 samples at the end of p1: in the hold phase the OTA sees only C4 feedback and the 0.5 pF pin load, so its noise bandwidth is wide, and the sample enters the integrated charge about seven times larger than an input sample. A 2 pF MIM load on out_bp inside int_bp narrows that bandwidth. The estimate fell to 186.5 uVrms at fast, while the worst settling time rose to 9.10 us (slow) and the worst phase margin is 82.8 degrees (fresh-clone CI run of commit 1fbd6ef, every corner and range).
+
+## Settling at the slow corner and 70 C
+At ss, 1.08 V, 70 C, which the operating range allows, int_bp settled in 11.17 us (1 kHz) and 11.32 us (250 Hz) against 11 us, while int_lp needed 4.3 to 4.6 us (first-cut review). Weak-inversion gm falls with temperature at a fixed reference current, and int_bp carried the 2 pF noise load. The fix had to keep 10% margin on both settling and noise, which pull against each other.
+
+| attempt | change | settling at ss, 1.08 V, 70 C | noise estimate, worst | supply, tt |
+|---|---|---|---|---|
+| first cut | one OTA for both, 2 pF noise load on int_bp | 11.32 us | 186.5 uVrms (old estimate, fast) | 1.98 uA |
+| 1 | int_bp's OTA at one and a half times the current (`ota_bp`, every device but the input pair half as wide again), a 3 pF noise load on both integrators | 9.01 us (int_lp, 250 Hz), int_bp 8.35 us | see the noise estimate entry | 2.39 uA |
+
+The settling figures of attempt 1 are from `signoff sim signoff/rieva.toml settling --corner slow --at temp=70` on commit e253d92. The input pair was kept at its size, so the gate capacitance on inm and the noise gain stay as they were.
+
+## Cascodes starve during the settling step
+The settling bench now prints the least drain current of each cascode while the integrators settle (commit e4e8098, tt). The PMOS cascodes of int_lp fall to 0.6 nA from 156 nA, and those of int_bp to 24 nA from 244 nA, in the first microseconds of the phase, when the input branches kick the summing node and steer the pair by more than two thirds. The claim of the plan that a cascode never starves was already withdrawn in the design review, and the bench shows that it does starve for a short time. The OTA recovers within the phase, and the settling rows are met with that recovery included, so no change was made.
+
+## Main job failed on a fresh clone
+`make filter` ran both impulse simulations and then exited 2, because the Makefile expanded its wildcard for the run folders when make read the file, before the runs existed. The recipe now lists the folders when it runs.
