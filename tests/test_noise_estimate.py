@@ -31,12 +31,6 @@ def ideal_transfer(f, range_sel, damping=1):
     return kin * (1 - 1 / z) / ((1 + kd) - (2 + kd - k * k) / z + 1 / z ** 2)
 
 
-def test_ktc_of_one_picofarad():
-    # kT/C of 1 pF at 300 K is 64.4 uVrms
-    assert np.sqrt(ne.ktc(1e-12, 300.0)) == pytest.approx(64.36e-6, rel=1e-3)
-    assert ne.ktc(2e-12, 300.0) == pytest.approx(ne.ktc(1e-12, 300.0) / 2)
-
-
 def test_white_source_through_fir():
     # |1 + 0.5 z^-1|^2 = 1.25 + cos(w), integrated over the band
     variance = 1e-8

@@ -51,10 +51,6 @@ class EstimateError(Exception):
     pass
 
 
-def ktc(capacitance, temp_k):
-    return BOLTZMANN * temp_k / capacitance
-
-
 def white_psd(variance):
     return 2 * variance / FS
 
@@ -329,7 +325,8 @@ def frozen_charge_covariance(matrix, nodes, before, after, temp_k):
 
     Each switch's noise band (Ron C, tens of ns) lies far above the OTA loop bandwidth, so the
     OTAs are frozen while the switches open and their outputs are held only by the capacitance
-    on them. Every node is then free (v ~ N(0, kT C^-1)) except that each island of `before`
+    on them. The little that the OTAs do respond within that band is left out, and it adds a
+    few percent of charge, most of it at the C2 switch. Every node is then free (v ~ N(0, kT C^-1)) except that each island of `before`
     without a source keeps its charge, which gives for the islands Q = B'^T C v after the edge
         cov(Q) = kT [B'^T C B' - B'^T C B (B^T C B)^-1 B^T C B']."""
     old = indicator([g for g in before if not g & set(SOURCES)], nodes)
@@ -464,6 +461,7 @@ def node_voltages(matrix, nodes, groups, charges, closed_loop, step, inputs, wid
         else:
             side = next(s for s, i in INTEGRATORS.items() if i["out"] in group)
             system[row, column[f"{INTEGRATORS[side]['instance']}_inm"]] = 1
+            # the closed-loop states before p1 and p2 take the noise of the phase they lead into
             phase = PHASE_END.get(step, "p1" if step == 7 else "p2")
             right[row, offset + inputs.index(f"e_{side}_{phase}")] = 1
         row += 1
