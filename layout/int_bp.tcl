@@ -60,7 +60,7 @@ proc device {kind args} {
 
 # buses: each bundle is a stack of metal3 lines, 0.7 um apart
 proc bundle {name y nets} {
-    global bus bus_net
+    global bus
     foreach net $nets {
         set bus($name,$net) $y
         set y [expr {$y + 0.7}]
@@ -109,18 +109,22 @@ proc riser {net x bundles} {
     }
 }
 
-# one row of single-finger devices, each {model w l drain gate source}; drains and
-# sources go up to the bundle above, gates down to the bundle below
+# one row of single-finger devices, each {model w l drain gate source ?drain_jog source_jog?};
+# drains and sources go up to the bundle above, gates down to the bundle below
 proc row {x y pitch above below fingers} {
     foreach finger $fingers {
-        lassign $finger model w l drain gate source
+        lassign $finger model w l drain gate source drain_jog source_jog
         place [device sg13_lv_$model w $w l $l nf 1 topc 0 botc 1 viagate 0] $x $y
         set reach [expr {$l / 2.0 + 0.19}]
         set pad [expr {$y + 0.095 - $w / 2.0 + 0.03}]
-        foreach {side net} [list -1 $drain 1 $source] {
+        foreach {side net jog} [list -1 $drain $drain_jog 1 $source $source_jog] {
             set pad_x [expr {$x + $side * $reach}]
             # narrow fingers get more metal1 on their contacts (M1.d)
             if {$w < 0.45} { rect metal1 [expr {$pad_x - 0.15}] $pad [expr {$pad_x + 0.15}] [expr {$pad + $w + 0.15}] }
+            if {$jog ne "" && $jog > 0} {
+                rect metal2 $pad_x $pad [expr {$pad_x + $side * $jog}] [expr {$pad + $w - 0.06}]
+                set pad_x [expr {$pad_x + $side * $jog}]
+            }
             stub $above $net $pad_x $pad
         }
         # gate contact down on metal1, then metal2 to the bus
@@ -211,11 +215,14 @@ tie ntap $left [expr {$x - 0.5}] 29.7 pmos_drains vdd
 
 # switches: nmos and pmos of each transmission gate, then the clear inverter
 bundle clocks 25.3 {p1 p1b p2 p2b p1d p1db p2d p2db clear clearb}
-bundle tracks 35.3 {vdd clearb fb in vcm damp_plate in_plate loop_plate out c2l c4a vss inm shield sum}
+bundle tracks 35.3 {in shield_in vdd clearb fb vcm damp_plate in_plate loop_plate out c2l c4a vss inm shield sum}
+# the input switch sits on either side of the gap between the two groups, so that the in
+# track crosses no other switch, and its in side leaves the finger 0.45 um further out:
+# a step on in inside the stretched phase moved out through inm and in_plate by several uV
 set gates {
     {sum p1 p1b vcm} {c4a p1 p1b inm} {c4a p2 p2b vcm} {c2l p2 p2b sum} {c2l clear clearb out}
-    {in_plate p1d p1db in} {in_plate p2d p2db vcm} {damp_plate p1d p1db vcm} {damp_plate p2d p2db out}
-    {loop_plate p1d p1db vcm} {loop_plate p2d p2db fb}
+    {in_plate p2d p2db vcm} {damp_plate p1d p1db vcm} {damp_plate p2d p2db out}
+    {loop_plate p1d p1db vcm} {loop_plate p2d p2db fb} {in_plate p1d p1db in}
 }
 lassign $size(switch_n) wn ln
 lassign $size(switch_p) wp lp
@@ -227,6 +234,8 @@ foreach gate $gates {
     lappend nmos [list nmos $wn $ln $a $on $b]
     lappend pmos [list pmos $wp $lp $a $onb $b]
 }
+set nmos [lreplace $nmos end end [list nmos $wn $ln in_plate p1d in 0 0.45]]
+set pmos [linsert [lreverse [lrange $pmos 0 end-1]] 0 [list pmos $wp $lp in p1db in_plate 0.45 0]]
 set switch_left 77.5
 set x [row [expr {$switch_left + 1.5}] 32.85 1.6 tracks clocks $nmos]
 set x [row [expr {$x + 0.2}] 32.85 1.6 tracks clocks [list [list nmos $wi $li clearb clear vss]]]
@@ -251,11 +260,15 @@ riser out $riser_x(out) {pair_drains pmos_drains tracks}
 riser inm [expr {$pair_x + 5.0}] {pair_gates tracks}
 riser vcm $riser_x(vcm) {pair_gates tracks}
 riser vdd $riser_x(vdd) {pmos_drains tracks}
-set bus(tracks,shield_vss) $bus(tracks,shield)
-riser vss [expr {$riser_x(shield) + 0.6}] {tracks}
-vwire metal4 [expr {$riser_x(shield) + 0.6}] $bus(tracks,vss) [expr {$bus(tracks,shield) + 0.15}] 0.3
-square via3 [expr {$riser_x(shield) + 0.6}] $bus(tracks,shield) 0.1
-touch tracks shield [expr {$riser_x(shield) + 0.6}]
+
+# vss lines beside in, inm and sum; in steps inside the stretched phase of the settling bench,
+# so its track is kept away from every plate track
+set x $riser_x(shield)
+vwire metal4 $x [expr {$bus(tracks,shield_in) - 0.15}] [expr {$bus(tracks,shield) + 0.15}] 0.3
+foreach name {shield_in vss shield} {
+    square via3 $x $bus(tracks,$name) 0.1
+    touch tracks $name $x
+}
 
 # noise load, top plates on out
 set load [device cap_cmim w $load_side l $load_side]
@@ -269,7 +282,7 @@ foreach xc {141.4 175.2} {
     rect metal5 [expr {$xc - 0.5}] [expr {$top + 0.6}] [expr {$xc + 0.5}] [expr {$top + 1.6}]
     square via5 $xc [expr {$top + 1.1}] 0.35
     square via4 $xc [expr {$top + 1.1}] 0.15
-    vwire metal4 $xc [expr {$top + 1.1}] [expr {$bus(tracks,out) + 0.15}] 0.3
+    vwire metal4 $xc [expr {$top + 0.8}] [expr {$bus(tracks,out) + 0.15}] 0.3
     square via3 $xc $bus(tracks,out) 0.1
     touch tracks out $xc
     # bottom plate to vss
@@ -283,7 +296,7 @@ foreach xc {141.4 175.2} {
 
 # capacitor array: inner 9 x 5 units in a ring of dummies; columns and rows of the inner
 # units count from the lower left, and the row next to the switches holds the branches
-set array_y 49.4
+set array_y [expr {$bus(tracks,sum) + 4.4}]
 set plan {
     {cc1 cin c4 c3 cc1 c3 c4 cd cc1}
     {cc1 c2 c2 c2 c2 c2 c2 c2 cc1}
@@ -337,7 +350,7 @@ for {set column 0} {$column < 11} {incr column} {
 }
 
 # branch row exits: top plates on TopMetal2 over the dummy row, bottom plates through a
-# metal5 tab 0.81 um clear of the MIM (via4 may not touch the plate under it) and metal4
+# metal5 tab and metal4; the tab's via4 stays 0.81 um from the MIM (MIM.i in Magic's rules)
 set plate_half [expr {$unit_side / 2 + 0.6}]
 set landing [expr {$array_y - 2.5}]
 proc top_exit {column line net} {

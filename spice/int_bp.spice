@@ -5,5 +5,4 @@ xcore sum inm out c2l vcm p1 p1b p2 p2b clear vdd vss integrator
 xamp vcm inm out vbp vbpc vbnc vbn vdd vss ota_bp
 xbranches sum in fb out vcm p1d p1db p2d p2db vdd vss bp_branches
 xload out vss noise_load
-xwires sum inm out c2l vss wire_estimate
 .ends int_bp

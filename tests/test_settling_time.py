@@ -173,3 +173,25 @@ def test_missing_cascode_column_fails(tmp_path):
     path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
     code, figures, message = run(path, write_cascodes(tmp_path / "cascodes.txt", omit="xlow_b.xncas_m"))
     assert code != 0 and not figures and "xlow_b.xamp.xncas_m" in message
+
+
+def run_alone(path, name):
+    done = subprocess.run([sys.executable, str(SCRIPT), "--data", str(path), "--only", name, "--no-cascodes"],
+                          capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    return done.returncode, {key: float(value) for key, value in figures.items()}, done.stderr
+
+
+def test_one_integrator_alone_ignores_the_other(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 1.0e-6), (2.0e-6, 2.0e-6))
+    code, figures, _ = run_alone(path, "bp")
+    assert code == 0
+    assert figures["time_us"] == pytest.approx(expected_us(1.0e-6), abs=0.05)
+    assert not any(key.startswith("lp_") or "cascode" in key for key in figures)
+
+
+def test_one_integrator_alone_needs_its_own_columns(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
+    path.write_text(path.read_text().replace("v(a_p2)", "v(other)", 1))
+    code, figures, _ = run_alone(path, "bp")
+    assert code != 0 and not figures

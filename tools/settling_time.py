@@ -92,10 +92,11 @@ def cascode_column(cascodes, amplifier, device):
     return cascodes[matches[0]]
 
 
-def least_cascode_currents(columns, cascodes):
+def least_cascode_currents(columns, cascodes, names=tuple(INTEGRATORS)):
     """Least drain current of each cascode while its integrator settles a stretched phase."""
     figures = {}
-    for name, (_, phase) in INTEGRATORS.items():
+    for name in names:
+        phase = INTEGRATORS[name][1]
         windows = stretched_phases(columns, phase)
         inside = np.zeros(len(cascodes["time"]), dtype=bool)
         for opened, closed in windows:
@@ -108,14 +109,15 @@ def least_cascode_currents(columns, cascodes):
             figures[f"{name}_{device}_min_na"] = current * 1e9
             least.append(current * 1e9)
         figures[f"{name}_cascode_min_na"] = min(least)
-    figures["cascode_min_na"] = min(figures[f"{name}_cascode_min_na"] for name in INTEGRATORS)
+    figures["cascode_min_na"] = min(figures[f"{name}_cascode_min_na"] for name in names)
     return figures
 
 
-def measure(columns):
+def measure(columns, names=tuple(INTEGRATORS)):
     time = columns["time"]
     figures, times = {}, []
-    for name, (output, phase) in INTEGRATORS.items():
+    for name in names:
+        output, phase = INTEGRATORS[name]
         if output not in columns or phase not in columns:
             raise MeasurementError(f"the data has no {output} or {phase}")
         stretched = stretched_phases(columns, phase)
@@ -137,14 +139,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", help="wrdata file (default: $SIGNOFF_DIR/settling.txt)")
     parser.add_argument("--cascodes", help="wrdata file of cascode currents (default: $SIGNOFF_DIR/cascodes.txt)")
+    parser.add_argument("--only", choices=sorted(INTEGRATORS), help="measure one integrator alone")
+    # an extracted core has no named devices, so its bench saves no cascode currents
+    parser.add_argument("--no-cascodes", action="store_true", help="read no cascode currents")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = arguments.data or os.path.join(folder, "settling.txt")
     cascode_path = arguments.cascodes or os.path.join(folder, "cascodes.txt")
     try:
+        names = [arguments.only] if arguments.only else list(INTEGRATORS)
         columns = read_columns(path)
-        figures = measure(columns)
-        figures.update(least_cascode_currents(columns, read_columns(cascode_path)))
+        figures = measure(columns, names)
+        if not arguments.no_cascodes:
+            figures.update(least_cascode_currents(columns, read_columns(cascode_path), names))
     except MeasurementError as error:
         print(f"settling_time: {error}", file=sys.stderr)
         return 1
