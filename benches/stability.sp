@@ -19,7 +19,7 @@ xbias_bp_int iref_bp_int vbp_bp_int vbpc_bp_int vbnc_bp_int vbn_bp_int vdd vss b
 xamp_bp_int vcm inm_bp_int out_bp_int vbp_bp_int vbpc_bp_int vbnc_bp_int vbn_bp_int vdd vss ota_bp
 vprobe_bp_int inm_bp_int fb_bp_int dc 0 ac 0
 iprobe_bp_int 0 inm_bp_int dc 0 ac 0
-xcore_bp_int sum_bp_int fb_bp_int out_bp_int c2l_bp_int vcm vss vdd vdd vss vss vdd vss integrator
+xcore_bp_int sum_bp_int fb_bp_int out_bp_int c2l_bp_int c4a_bp_int vcm vss vdd vdd vss vss vdd vss integrator
 xwires_bp_int sum_bp_int fb_bp_int out_bp_int c2l_bp_int vss wire_estimate
 xload_bp_int out_bp_int vss noise_load
 xbank_bp_int c2l_bp_int out_bp_int range_sel vdd vss range_bank
@@ -36,7 +36,7 @@ xbias_bp_hold iref_bp_hold vbp_bp_hold vbpc_bp_hold vbnc_bp_hold vbn_bp_hold vdd
 xamp_bp_hold vcm inm_bp_hold out_bp_hold vbp_bp_hold vbpc_bp_hold vbnc_bp_hold vbn_bp_hold vdd vss ota_bp
 vprobe_bp_hold inm_bp_hold fb_bp_hold dc 0 ac 0
 iprobe_bp_hold 0 inm_bp_hold dc 0 ac 0
-xcore_bp_hold sum_bp_hold fb_bp_hold out_bp_hold c2l_bp_hold vcm vdd vss vss vdd vss vdd vss integrator
+xcore_bp_hold sum_bp_hold fb_bp_hold out_bp_hold c2l_bp_hold c4a_bp_hold vcm vdd vss vss vdd vss vdd vss integrator
 xwires_bp_hold sum_bp_hold fb_bp_hold out_bp_hold c2l_bp_hold vss wire_estimate
 xload_bp_hold out_bp_hold vss noise_load
 xbank_bp_hold c2l_bp_hold out_bp_hold range_sel vdd vss range_bank
@@ -52,7 +52,7 @@ xbias_lp_int iref_lp_int vbp_lp_int vbpc_lp_int vbnc_lp_int vbn_lp_int vdd vss b
 xamp_lp_int vcm inm_lp_int out_lp_int vbp_lp_int vbpc_lp_int vbnc_lp_int vbn_lp_int vdd vss ota
 vprobe_lp_int inm_lp_int fb_lp_int dc 0 ac 0
 iprobe_lp_int 0 inm_lp_int dc 0 ac 0
-xcore_lp_int sum_lp_int fb_lp_int out_lp_int c2l_lp_int vcm vss vdd vdd vss vss vdd vss integrator
+xcore_lp_int sum_lp_int fb_lp_int out_lp_int c2l_lp_int c4a_lp_int vcm vss vdd vdd vss vss vdd vss integrator
 xwires_lp_int sum_lp_int fb_lp_int out_lp_int c2l_lp_int vss wire_estimate
 xload_lp_int out_lp_int vss noise_load
 xbank_lp_int c2l_lp_int out_lp_int range_sel vdd vss range_bank
@@ -69,7 +69,7 @@ xbias_lp_hold iref_lp_hold vbp_lp_hold vbpc_lp_hold vbnc_lp_hold vbn_lp_hold vdd
 xamp_lp_hold vcm inm_lp_hold out_lp_hold vbp_lp_hold vbpc_lp_hold vbnc_lp_hold vbn_lp_hold vdd vss ota
 vprobe_lp_hold inm_lp_hold fb_lp_hold dc 0 ac 0
 iprobe_lp_hold 0 inm_lp_hold dc 0 ac 0
-xcore_lp_hold sum_lp_hold fb_lp_hold out_lp_hold c2l_lp_hold vcm vdd vss vss vdd vss vdd vss integrator
+xcore_lp_hold sum_lp_hold fb_lp_hold out_lp_hold c2l_lp_hold c4a_lp_hold vcm vdd vss vss vdd vss vdd vss integrator
 xwires_lp_hold sum_lp_hold fb_lp_hold out_lp_hold c2l_lp_hold vss wire_estimate
 xload_lp_hold out_lp_hold vss noise_load
 xbank_lp_hold c2l_lp_hold out_lp_hold range_sel vdd vss range_bank

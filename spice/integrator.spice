@@ -1,4 +1,4 @@
-.subckt integrator sum inm out c2l vcm hold holdb int intb clear vdd vss
+.subckt integrator sum inm out c2l c4a vcm hold holdb int intb clear vdd vss
 
 * offset phase
 xsum_reset sum vcm hold holdb vdd vss tgate

@@ -130,7 +130,7 @@ def test_flat_extracted_cell_is_read_from_the_netlist():
         return sum(c["value"] for c in capacitors if {c["plus"], c["minus"]} == {a, b})
 
     assert between("xband_sum", "xband_inm") == pytest.approx(2 * unit + 2.5e-15, rel=1e-9)
-    assert between("bp_c2l", "xband_xcore_c4a") == pytest.approx(7e-15)
+    assert between("bp_c2l", "xband_c4a") == pytest.approx(7e-15)
     assert between("xband_xbranches_in_plate", "xband_sum") == pytest.approx(unit, rel=1e-9)
 
 

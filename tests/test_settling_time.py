@@ -24,12 +24,16 @@ def phase_and_output(time, windows, taus, steps, start=0.65, drift=0.0):
     return phase, out
 
 
-def write_case(path, bp_taus, lp_taus, bp_steps=(0.03, -0.03), lp_steps=(0.03, -0.03), drift=0.0):
+def write_case(path, bp_taus, lp_taus, bp_steps=(0.03, -0.03), lp_steps=(0.03, -0.03), drift=0.0,
+               schematic_taus=None):
     time = np.arange(0, 400e-6, STEP)
     bp_phase, bp_out = phase_and_output(time, [(20e-6, 80e-6), (220e-6, 280e-6)], bp_taus, bp_steps, drift=drift)
     lp_phase, lp_out = phase_and_output(time, [(120e-6, 180e-6), (320e-6, 380e-6)], lp_taus, lp_steps)
-    header = "time v(out_a) v(a_p2) v(out_b) v(b_p1)"
-    np.savetxt(path, np.c_[time, bp_out, bp_phase, lp_out, lp_phase], header=header, comments="")
+    copy_phase, copy_out = phase_and_output(time, [(20e-6, 80e-6), (220e-6, 280e-6)], schematic_taus or bp_taus,
+                                            bp_steps)
+    header = "time v(out_a) v(a_p2) v(out_b) v(b_p1) v(out_c) v(c_p2)"
+    np.savetxt(path, np.c_[time, bp_out, bp_phase, lp_out, lp_phase, copy_out, copy_phase], header=header,
+               comments="")
     return path
 
 
@@ -40,7 +44,7 @@ def write_cascodes(path, dips=None, omit=None):
     """Cascode currents of 200 nA, each dipping to a given current at a given time."""
     time = np.arange(0, 400e-6, STEP)
     names, columns = [], []
-    for amplifier in ("xband_a", "xlow_b"):
+    for amplifier in ("xband_c", "xlow_b.xamp"):
         for device in DEVICES:
             key = f"{amplifier}.{device}"
             if key == omit:
@@ -49,7 +53,7 @@ def write_cascodes(path, dips=None, omit=None):
             current = np.full_like(time, 200e-9)
             for when, least in (dips or {}).get(key, []):
                 current[np.argmin(abs(time - when))] = least
-            names.append(f"@n.{amplifier}.xamp.{device}.nsg13_lv_{kind}[ids]")
+            names.append(f"@n.{amplifier}.{device}.nsg13_lv_{kind}[ids]")
             columns.append(-current if kind == "pmos" else current)
     np.savetxt(path, np.c_[time, np.array(columns).T], header=" ".join(["time", *names]), comments="")
     return path
@@ -141,8 +145,8 @@ def test_two_steps_of_one_sign_fail(tmp_path):
 def test_least_cascode_current_is_read_inside_the_stretched_phases(tmp_path):
     path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
     # int_bp settles from 20 to 80 us and from 220 to 280 us, int_lp from 120 to 180 and 320 to 380 us
-    dips = {"xband_a.xcas_m": [(230e-6, 40e-9), (100e-6, 1e-9)], "xlow_b.xncas_p": [(125e-6, 70e-9)],
-            "xlow_b.xcas_p": [(325e-6, 90e-9)]}
+    dips = {"xband_c.xcas_m": [(230e-6, 40e-9), (100e-6, 1e-9)], "xlow_b.xamp.xncas_p": [(125e-6, 70e-9)],
+            "xlow_b.xamp.xcas_p": [(325e-6, 90e-9)]}
     code, figures, _ = run(path, write_cascodes(tmp_path / "cascodes.txt", dips))
     assert code == 0
     assert figures["bp_xcas_m_min_na"] == pytest.approx(40, rel=1e-6)
@@ -155,10 +159,10 @@ def test_least_cascode_current_is_read_inside_the_stretched_phases(tmp_path):
 
 def test_least_cascode_current_is_the_lower_in_either_order(tmp_path):
     path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
-    first = run(path, write_cascodes(tmp_path / "one.txt", {"xband_a.xncas_p": [(30e-6, 30e-9)],
-                                                             "xlow_b.xncas_m": [(130e-6, 60e-9)]}))[1]
-    second = run(path, write_cascodes(tmp_path / "two.txt", {"xband_a.xncas_p": [(30e-6, 60e-9)],
-                                                              "xlow_b.xncas_m": [(130e-6, 30e-9)]}))[1]
+    first = run(path, write_cascodes(tmp_path / "one.txt", {"xband_c.xncas_p": [(30e-6, 30e-9)],
+                                                             "xlow_b.xamp.xncas_m": [(130e-6, 60e-9)]}))[1]
+    second = run(path, write_cascodes(tmp_path / "two.txt", {"xband_c.xncas_p": [(30e-6, 60e-9)],
+                                                              "xlow_b.xamp.xncas_m": [(130e-6, 30e-9)]}))[1]
     assert first["cascode_min_na"] == pytest.approx(30) and second["cascode_min_na"] == pytest.approx(30)
     assert first["lp_cascode_min_na"] == pytest.approx(60) and second["bp_cascode_min_na"] == pytest.approx(60)
 
@@ -171,7 +175,7 @@ def test_missing_cascode_file_fails(tmp_path):
 
 def test_missing_cascode_column_fails(tmp_path):
     path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
-    code, figures, message = run(path, write_cascodes(tmp_path / "cascodes.txt", omit="xlow_b.xncas_m"))
+    code, figures, message = run(path, write_cascodes(tmp_path / "cascodes.txt", omit="xlow_b.xamp.xncas_m"))
     assert code != 0 and not figures and "xlow_b.xamp.xncas_m" in message
 
 
@@ -194,4 +198,19 @@ def test_one_integrator_alone_needs_its_own_columns(tmp_path):
     path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
     path.write_text(path.read_text().replace("v(a_p2)", "v(other)", 1))
     code, figures, _ = run_alone(path, "bp")
+    assert code != 0 and not figures
+
+
+def test_schematic_copy_is_printed_apart_from_the_row(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.6e-6, 0.6e-6), schematic_taus=(1.5e-6, 0.4e-6))
+    code, figures, _ = run(path)
+    assert code == 0
+    assert figures["bp_schematic_us"] == pytest.approx(expected_us(1.5e-6), abs=0.05)
+    assert figures["time_us"] == pytest.approx(expected_us(0.6e-6), abs=0.05)
+
+
+def test_missing_schematic_copy_fails(tmp_path):
+    path = write_case(tmp_path / "settling.txt", (0.5e-6, 0.5e-6), (0.5e-6, 0.5e-6))
+    path.write_text(path.read_text().replace("v(c_p2)", "v(other)", 1))
+    code, figures, _ = run(path)
     assert code != 0 and not figures

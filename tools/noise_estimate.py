@@ -221,7 +221,7 @@ def switch_table(range_sel):
     table = []
     for side, integrator in INTEGRATORS.items():
         x = integrator["instance"]
-        table += [(f"{side}_c4_hold", f"{x}_inm", f"{x}_xcore_c4a", integrator["hold"]),
+        table += [(f"{side}_c4_hold", f"{x}_inm", f"{x}_c4a", integrator["hold"]),
                   (f"{side}_c2_connect", integrator["c2l"], f"{x}_sum", integrator["integrate"])]
     table += [
         ("bp_in_sample", PLATES["in"], "vin", "p1d"),
@@ -234,7 +234,7 @@ def switch_table(range_sel):
         ("lp_couple_dump", PLATES["couple"], "vcm", "p1d"),
     ]
     table += [(f"{side}_sum_reset", f"{i['instance']}_sum", "vcm", i["hold"]) for side, i in INTEGRATORS.items()]
-    table += [(f"{side}_c4_reset", f"{i['instance']}_xcore_c4a", "vcm", i["integrate"])
+    table += [(f"{side}_c4_reset", f"{i['instance']}_c4a", "vcm", i["integrate"])
               for side, i in INTEGRATORS.items()]
     for side, integrator in INTEGRATORS.items():
         target = integrator["c2l"] if range_sel else integrator["out"]
@@ -246,7 +246,7 @@ def required_capacitors():
     for side, integrator in INTEGRATORS.items():
         x = integrator["instance"]
         yield f"C3 of {integrator['cell']}", f"{x}_sum", f"{x}_inm"
-        yield f"C4 of {integrator['cell']}", f"{x}_xcore_c4a", integrator["out"]
+        yield f"C4 of {integrator['cell']}", f"{x}_c4a", integrator["out"]
         yield f"C2 of {integrator['cell']}", integrator["c2l"], integrator["out"]
         yield f"the range bank of {integrator['cell']}", integrator["bank"], integrator["out"]
     yield "Cin of int_bp", "xband_sum", PLATES["in"]

@@ -17,7 +17,9 @@ FINAL_WINDOW_S = 25e-6
 LEAST_STEP_V = 1e-3
 
 INTEGRATORS = {"bp": ("v(out_a)", "v(a_p2)"), "lp": ("v(out_b)", "v(b_p1)")}
-AMPLIFIERS = {"bp": "xband_a.xamp", "lp": "xlow_b.xamp"}
+# int_bp is extracted in copy a, so its amplifier is probed in the schematic copy c
+AMPLIFIERS = {"bp": "xband_c", "lp": "xlow_b.xamp"}
+SCHEMATIC_COPY = {"bp_schematic": ("v(out_c)", "v(c_p2)")}
 CASCODES = ("xcas_p", "xcas_m", "xncas_p", "xncas_m")
 
 
@@ -113,11 +115,11 @@ def least_cascode_currents(columns, cascodes, names=tuple(INTEGRATORS)):
     return figures
 
 
-def measure(columns, names=tuple(INTEGRATORS)):
+def measure(columns, names=tuple(INTEGRATORS), table=INTEGRATORS):
     time = columns["time"]
     figures, times = {}, []
     for name in names:
-        output, phase = INTEGRATORS[name]
+        output, phase = table[name]
         if output not in columns or phase not in columns:
             raise MeasurementError(f"the data has no {output} or {phase}")
         stretched = stretched_phases(columns, phase)
@@ -150,6 +152,10 @@ def main():
         names = [arguments.only] if arguments.only else list(INTEGRATORS)
         columns = read_columns(path)
         figures = measure(columns, names)
+        if not arguments.only:
+            schematic = measure(columns, list(SCHEMATIC_COPY), SCHEMATIC_COPY)
+            schematic["bp_schematic_us"] = schematic.pop("time_us")
+            figures.update(schematic)
         if not arguments.no_cascodes:
             figures.update(least_cascode_currents(columns, read_columns(cascode_path), names))
     except MeasurementError as error:

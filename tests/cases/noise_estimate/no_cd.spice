@@ -1,5 +1,5 @@
 * the ideal integrators with Cd left out of int_bp
-.subckt integrator sum inm out c2l vcm hold holdb int intb clear vdd vss
+.subckt integrator sum inm out c2l c4a vcm hold holdb int intb clear vdd vss
 c3 inm sum 700f
 c4 c4a out 700f
 c2 c2l out 11.06p
