@@ -41,13 +41,15 @@ clean:
 
 # drawn core: the GDS from its Magic script, and its own sign-off
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout int_bp
+.PHONY: layout layout_plot int_bp
 layout: build/layout/int_bp.gds
+layout_plot: build/layout/int_bp.gds
+	python3 layout/int_bp_plot.py
 build/layout/int_bp.gds: layout/int_bp.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int_bp.tcl </dev/null
 	test -s $@
-signoff: layout
+signoff filter crossings swing $(BENCHES): layout
 test: int_bp
 int_bp: layout
 	signoff run signoff/int_bp.toml -j $(JOBS)
