@@ -9,7 +9,7 @@ vvin vin_source 0 pulse({vcm} {vcm+pulse_height} 255u 10n 10n 15u 1)
 * start from empty capacitors: the operating point of the floating plates is undefined, and the
 * transient fallback left states that stalled ngspice at later clock edges
 save v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)
-tran 50n 5.28m 0 1u uic
+tran 50n 5.28m 0 0.1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)

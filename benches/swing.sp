@@ -10,7 +10,7 @@ vvin vin_source 0 sin({vcm} {amplitude} {range_sel ? 250 : 1000} 0)
 
 .control
 save v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)
-tran 50n $&stop_time 0 1u uic
+tran 50n $&stop_time 0 0.1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel)

@@ -138,9 +138,9 @@ finding below was repaired, and each names what now covers it.
        10 ns edge in one step.
      - high
      - Every bench clock is a PWL source that lists both ends of every edge
-       in absolute time, typed out by ``benches/clocks.py``. The step cap of
-       the whole-filter benches rose from 0.1 us to 1 us after a comparison
-       of the two (see the failure notes).
+       in absolute time, typed out by ``benches/clocks.py``. A step cap of
+       1 us was tried and stalled one offset sample, so the cap stays at
+       0.1 us (see the failure notes).
      - offset (all 30 samples), impulse, supply, swing
    * - R2
      - The noise estimate left out the kT/C of the C4-to-inm and C2-to-sum
@@ -171,8 +171,9 @@ finding below was repaired, and each names what now covers it.
      - CI time had little room for the extracted core, its configuration and
        the faults.
      - medium
-     - Faults aim at short benches, and the whole-filter benches run with a
-       1 us step cap.
+     - Faults aim at short benches (the switch bench and the kit-rule
+       script). A larger step cap saved 20% on an impulse run but stalled an
+       offset sample, so it was not kept.
      - CI wall time in the README
    * - R6
      - out_bp rings by 0.8 to 1.4 mV after clear falls, more than the whole

@@ -23,7 +23,7 @@ With 1 Tohm DC paths on the floating capacitor nodes, the operating point of the
 ## Transient runs stall at clock edges
 Whole-filter runs stopped with "timestep too small" at a rising clk edge, at times from 0.18 to 4.9 ms, and 3 of 30 offset samples gave no figure (fresh-clone CI run of commit 1fbd6ef). The failing time did not move with the integration method, gmin or chgtol. The cause was the bench clock. ngspice reads the 25 us period of a PULSE source as 2.4999999999999998e-05, so at some edges the accepted time lands one ULP below a multiple of the period, the source files its next breakpoint 4e-20 s ahead, and ngspice drops it as closer than its least breakpoint spacing. The first step after the edge is then 10 ns, the whole rise in one step, and Newton fails. A tmax of 0.0997 us only moved the lost breakpoints to other edges. Every bench clock is now a PWL source that lists both ends of every edge in absolute time, typed out by `benches/clocks.py`.
 
-The PWL clock does not move the result. The impulse run of the old circuit (tt, 1 kHz, step cap 0.1 us) was made with both clocks, and its 211 samples of out_bp at the end of p2 differ by at most 0.80 uV (0.29 uV rms) against a 5.2 mV response. The fit read Q of 14.0568 dB, f0 of 1000.37 Hz and a centre gain of 0.0363 dB with the PWL clock, against 14.058 dB, 1000.39 Hz and 0.0367 dB with the PULSE clock (runs outside CI on the circuit of commit 26b073a). The same run with a step cap of 1 us in place of 0.1 us read 14.0514 dB, 1000.37 Hz and 0.0311 dB, within 0.006 dB of the 0.1 us run, and took 337 s of CPU against 422 s (runs outside CI on the circuit of commit 26b073a). The whole-filter benches now cap their step at 1 us. The settling bench keeps 0.1 us, because it reads the output inside a phase.
+The PWL clock does not move the result. The impulse run of the old circuit (tt, 1 kHz, step cap 0.1 us) was made with both clocks, and its 211 samples of out_bp at the end of p2 differ by at most 0.80 uV (0.29 uV rms) against a 5.2 mV response. The fit read Q of 14.0568 dB, f0 of 1000.37 Hz and a centre gain of 0.0363 dB with the PWL clock, against 14.058 dB, 1000.39 Hz and 0.0367 dB with the PULSE clock (runs outside CI on the circuit of commit 26b073a). The same impulse run with a step cap of 1 us in place of 0.1 us read 14.0514 dB, 1000.37 Hz and 0.0311 dB, within 0.006 dB of the 0.1 us run, and took 337 s of CPU against 422 s (runs outside CI on the circuit of commit 26b073a). The cap was raised to 1 us for the whole-filter benches, but then offset sample 11 stopped at 8.8 us with 'timestep too small' at the clock generator's p2d node (30 mismatch samples at tt, commit aff6cb8 circuit, 29 completed). The same sample completed with caps of 0.1 and 0.5 us, whose offsets agree within 0.1 uV and whose run times were within 15%. The benches keep the 0.1 us cap, with which every run so far has completed.
 
 ## Centre gain of the 250 Hz range read 5.5 dB high
 The first pole fit took the samples after the pulse as one mode plus DC. After clear the loop still rings with a few tenths of a millivolt, and in the 250 Hz range, where 200 cycles are only 1.25 periods of f0, that ringing carried 0.3 mV against a 1.2 mV response and the fit read a centre gain of +5.5 dB (impulse, tt and fast). The fit now takes five cycles before the pulse and solves for the free response and the impulse response with one common pole pair. The same runs then read -0.01 and +0.03 dB.
