@@ -138,3 +138,32 @@ def test_without_klayout(tmp_path):
     # -S leaves out site-packages, where klayout is installed
     code, figures, error = run(tmp_path / "case.gds", python=(sys.executable, "-S"))
     assert code != 0 and not figures and "klayout" in error
+
+
+def labelled_layout(path, labels):
+    _, shapes = read_case(CASES / "m2_e_outside.txt")
+    layout, top = write_gds(path, shapes, cell="core")
+    metal1 = layout.layer(*kit_layers()["Metal1.drawing"])
+    for index, name in enumerate(labels):
+        top.shapes(metal1).insert(db.DText(name, db.DTrans(index, 0)))
+    layout.write(str(path))
+    return path
+
+
+def test_every_port_of_the_netlist_is_labelled(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt core in out\n+ vdd vss\nx1 in out vdd vss other\n.ends core\n")
+    code, figures, error = run(labelled_layout(tmp_path / "all.gds", ["in", "out", "vdd", "vss"]), "--netlist", netlist)
+    assert code == 0, error
+    assert figures["unlabelled_ports"] == 0
+    code, figures, error = run(labelled_layout(tmp_path / "one.gds", ["in", "vdd", "vss", "spare"]), "--netlist", netlist)
+    assert code == 0 and figures["unlabelled_ports"] == 1 and "out" in error
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    code, figures, error = run(labelled_layout(tmp_path / "core.gds", ["in"]), "--netlist", netlist)
+    assert code != 0 and not figures and "no subcircuit core" in error
+    code, figures, error = run(tmp_path / "core.gds", "--netlist", tmp_path / "absent.spice")
+    assert code != 0 and not figures

@@ -147,10 +147,37 @@ def wide_space(regions, dbu, layer, space, width, run):
     return pairs.polygons().merged().count()
 
 
+def subcircuit_ports(path, cell_name):
+    try:
+        with open(path) as handle:
+            lines = handle.read().replace("\n+", " ").splitlines()
+    except OSError as error:
+        raise MeasurementError(f"can't read {path}: {error.strerror}")
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell_name:
+            return [word for word in words[2:] if "=" not in word]
+    raise MeasurementError(f"{path} has no subcircuit {cell_name}")
+
+
+def top_labels(path, cell_name):
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.cell(cell_name) if cell_name else layout.cell(next(iter(layout.each_top_cell())))
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            labels.add(shape.text_string)
+    return top.name, labels
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist whose subcircuit of the cell names the ports to find labelled "
+                             "(default: $SIGNOFF_NETLIST)")
     args = parser.parse_args()
 
     if db is None:
@@ -162,6 +189,17 @@ def main():
         print(f"kit_rules: {error}", file=sys.stderr)
         return 1
 
+    unlabelled = None
+    if args.netlist:
+        try:
+            name, labels = top_labels(args.gds, args.cell)
+            unlabelled = [port for port in subcircuit_ports(args.netlist, name) if port not in labels]
+        except MeasurementError as error:
+            print(f"kit_rules: {error}", file=sys.stderr)
+            return 1
+        if unlabelled:
+            print(f"kit_rules: ports without a label in the top cell: {' '.join(unlabelled)}", file=sys.stderr)
+
     violations, worst = latchup(regions, extent, dbu)
     print(f"lu_b_violations = {violations}")
     print(f"lu_b_worst_um = {worst:.3f}")
@@ -172,6 +210,8 @@ def main():
         total += count
         print(f"{name}_violations = {count}")
     print(f"metal_wide_space_violations = {total}")
+    if unlabelled is not None:
+        print(f"unlabelled_ports = {len(unlabelled)}")
     return 0
 
 
