@@ -181,6 +181,18 @@ def test_double_time(tmp_path, capsys):
     assert figures["f0_error_pct"] < -49
 
 
+def test_repeated_time_point_is_dropped_and_falling_time_refused(tmp_path, capsys):
+    columns = impulse_case()
+    repeated = {name: np.insert(values, 1000, values[1000]) for name, values in columns.items()}
+    code, figures, _ = run(tmp_path, "impulse", repeated, capsys)
+    assert code == 0
+    assert figures["q"] == pytest.approx(IDEAL[0]["q"], rel=1e-2)
+    falling = {name: values.copy() for name, values in columns.items()}
+    falling["time"][1000] = falling["time"][998]
+    code, figures, error = run(tmp_path, "impulse", falling, capsys)
+    assert code != 0 and not figures and "does not increase" in error
+
+
 def test_swapped_sign_refused(tmp_path, capsys):
     columns = impulse_case()
     columns["v(vin)"] = 2 * VCM - columns["v(vin)"]

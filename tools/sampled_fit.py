@@ -62,8 +62,13 @@ def read_samples(path):
         if name not in names:
             raise FitError(f"{path} has no column {name}")
         columns[name] = data[:, names.index(name)]
-    if np.any(np.diff(columns["time"]) <= 0):
+    # ngspice prints time to ten digits, so two points a picosecond apart can read the same;
+    # the later one is kept
+    step = np.diff(columns["time"])
+    if np.any(step < 0):
         raise FitError(f"{path}: time does not increase")
+    keep = np.append(step > 0, True)
+    columns = {name: values[keep] for name, values in columns.items()}
     return columns
 
 
