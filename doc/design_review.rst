@@ -80,8 +80,9 @@ First review
      - The drawn core did not fit 100 x 90 um.
      - medium
      - The core budget is 200 x 160 um at Cu of 350 fF.
-     - the analog configuration of the drawn core (not built yet, on the
-       pending list)
+     - the analog configuration of the drawn core (``signoff/int_bp.toml``),
+       whose area figure is 192.7 x 172.0 um, 12 um taller than the budget,
+       because the unit array is 11 x 7 cells at a 17.6 um pitch
 
 Second review
 -------------
