@@ -5,7 +5,7 @@ RIEVA is a micropower switched-capacitor band-pass filter for IHP SG13G2. It sel
 ```
  clk ──► clockgen ──► p1 p1d p2 p2d and complements ──► every switch
                  └──► p2_out (out_bp is valid at its falling edge)
- iref ─► bias ──► vbp vbpc vbnc vbn ──► ota in int_bp, ota in int_lp
+ iref ─► bias ──► vbp vbpc vbnc vbn ──► ota_bp in int_bp, ota in int_lp
 
                ┌──────────── Cd, damping ◄──────────────┐
  vin ── Cin ──►│ int_bp (integrates in p2, holds in p1) ├──► out_bp ── Cc2 ──► int_lp (integrates in p1) ──► out_lp
@@ -15,21 +15,22 @@ RIEVA is a micropower switched-capacitor band-pass filter for IHP SG13G2. It sel
 
 ## Results
 
-Every figure below comes from the schematic (SPICE with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/rieva.toml` on this machine. `spice/c2_array.spice` is typed out by `spice/c2_array.py`; every other netlist is hand-written. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). The figures are from `.ci/run` on a fresh clone of commit 1fbd6ef, which took 1305 s on 8 cores; the longest runs were the six impulse runs, 437 to 471 s each on one core.
+The figures below come from `signoff run signoff/rieva.toml` on commit d42e438, run in the working tree on this machine with ngspice 45 (20 min 54 s on 8 cores). The whole-filter benches simulate int_bp from its extracted layout (Magic, capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The signoff table labels every row "met on the schematic", although the decks use the extracted core. The block benches (ota_dc, stability, tgate, clockgen) are schematic. `spice/c2_array.spice` is typed out by `spice/c2_array.py` and the bench clocks by `benches/clocks.py`. Every other netlist is hand-written. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| Q (pole fit, 200 cycles) | 13.48 to 14.48 dB | 14.058 dB (Q 5.04) | tt, 1 kHz | met at every corner and range (13.966 to 14.058 dB) |
-| f0 error | within 3% | +0.57% | tt, 250 Hz | met (0.013 to 0.57%) |
-| centre gain, tt | within 0.25 dB | +0.037 dB | tt, 1 kHz | met (-0.019 to +0.037 dB) |
-| centre gain, every corner | within 0.5 dB | +0.037 dB | tt, 1 kHz | met (-0.029 to +0.037 dB) |
+| Q (pole fit, 200 cycles) | 13.48 to 14.48 dB | 14.072 dB (Q 5.054) | tt, 1 kHz | met at every corner and range (13.959 to 14.072 dB) |
+| f0 error | within 3% | +0.76% | tt, 250 Hz | met (-0.06 to +0.76%) |
+| centre gain, tt | within 0.25 dB | +0.040 dB | tt, 1 kHz | met (-0.002 to +0.040 dB) |
+| centre gain, every corner | within 0.5 dB | +0.040 dB | tt, 1 kHz | met (-0.020 to +0.040 dB) |
 | OTA DC gain | at least 40 dB | 68.3 dB | fast | met |
 | OTA gain over 0.50 to 0.80 V (own row) | at least 40 dB | 63.5 dB | slow | met |
-| settling to 0.1% | at most 11 us | 9.10 us | slow, 1 kHz | met (8.76 to 9.10 us) |
-| phase margin | at least 60 deg | 82.8 deg | fast, 250 Hz | met |
-| output offset, mean and 3 sigma | within 10 mV | not judged | tt | 27 of 30 samples ran and gave 0.56 to 0.67 mV; 3 stopped in ngspice (pending) |
-| supply current with iref | at most 3 uA | 1.98 uA | tt | met |
-| input-referred noise (estimate) | at most 200 uVrms | 186.5 uVrms | fast, 1 kHz | met (89 to 186.5 uVrms) |
+| settling to 0.1% | at most 11 us | 7.50 us | tt, 250 Hz | met (7.11 to 7.50 us) |
+| settling at slow and 70 C (own row) | at most 11 us | 9.40 us | slow, 70 C, 250 Hz | met (int_lp; int_bp extracted 8.39 us) |
+| phase margin | at least 60 deg | 85.3 deg | slow, 250 Hz | met |
+| output offset, mean and 3 sigma | within 10 mV | 0.553 mV | tt, 30 samples | met (mean 0.510 mV, sigma 0.014 mV) |
+| supply current with iref | at most 3 uA | 2.39 uA | tt | met |
+| input-referred noise (estimate) | at most 200 uVrms | 174.2 uVrms | fast, 1 kHz | met (84.4 to 174.2 uVrms) |
 | switch on-resistance (own row) | at most 50 kohm | 35.7 kohm | slow | met |
 | clock non-overlap (own row) | at least 5 ns | 11.9 ns | fast | met |
 | bottom-plate delay (own row) | at least 5 ns | 11.9 ns | fast | met |
@@ -38,7 +39,11 @@ Every figure below comes from the schematic (SPICE with junction areas and estim
 | model Q against transistors | within 0.3 dB | not measured | | the model is not built yet |
 | range-control logic bench and flow (7 rows) | | not measured | | the logic is not built yet |
 
-That run ended in SIGNOFF FAIL, because the offset row was not yet on the pending list. `.ci/run` on a fresh clone of commit b72b6ba, with the row listed, gave the same figures and ended in SIGNOFF OPEN after 1137 s.
+The run ended in SIGNOFF OPEN: every row above that is not measured is on the pending list, and the planted switch fault was caught. The longest single run was an impulse run of 427 s on one core.
+
+The drawn core has its own configuration, `signoff/int_bp.toml`. `signoff run signoff/int_bp.toml` on commit 3729ae3 ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match of 80 devices and 20 ports, an area of 192.7 x 172.0 um, 676 fF of extracted wiring, int_bp settling alone in 6.38 to 7.22 us, the project's own kit-rule rows at zero (LU.b worst distance 2.455 um), and the planted dropped-tie fault caught.
+
+Two records are kept outside CI. `make crossings` (commit 3729ae3) met every row at the crossings of the operating range, with a worst noise estimate of 175.4 uVrms (ff, 1.08 V, 70 C) and a worst settling time of 9.40 us (ss, 1.08 V, 70 C); the table is in `doc/crossings.md`. `make swing` is quoted in the datasheet.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -49,11 +54,11 @@ Two commands set up and exercise a fresh machine of the project's kind:
 | command | what it does |
 |---|---|
 | `make filter` | the main job: the whole filter on transistors at tt in both ranges, printing Q, f0 and centre gain, and writing the impulse-response plots `doc/plots/impulse_1khz_tt.png` and `doc/plots/impulse_250hz_tt.png` |
-| `make test` | the unit tests of the project's measurements, then `signoff run signoff/rieva.toml` on every corner |
+| `make test` | the unit tests of the project's measurements, then `signoff run` on `signoff/rieva.toml` (the whole filter at every corner) and on `signoff/int_bp.toml` (the drawn core: DRC, LVS, extraction and its own rows) |
 
-`make BENCH` runs one bench at every corner of its rows (for example `make settling`). The plots in `doc/plots` are generated by `make filter` and committed.
+`make BENCH` runs one bench at every corner of its rows (for example `make settling`), and `make layout` builds the GDS of the drawn core from its Magic script. Two records are kept outside CI because they take longer: `make crossings` runs each block's shortest bench at the crossings of the operating range and writes `doc/crossings.md`, and `make swing` runs the whole filter at 300 mVpp and f0 (about an hour on two cores). The impulse plots in `doc/plots` are generated by `make filter`, and the layout plot by `make layout_plot`.
 
-The project needs these tools, which the machine image provides: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, GNU make, Python 3 with numpy, matplotlib and pytest (`.ci/run` installs the three packages from PyPI), and `signoff`, the sign-off command of this workplace. `signoff run` prints its verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools, which the machine image provides: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Magic, GNU make, Python 3 with numpy, matplotlib, pytest and KLayout's Python module (`.ci/run` installs the four packages from PyPI), and `signoff`, the sign-off command of this workplace. `signoff run` prints its verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Documents
 
@@ -63,9 +68,10 @@ The datasheet (`doc/datasheet.md`) gives the pins, the timing and the characteri
 
 | folder | contents |
 |---|---|
-| `spice` | one subcircuit a file: `ota`, `bias`, `clockgen`, `tgate`, `integrator`, `c2_array`, `int_bp`, `int_lp`, `range_bank` and the top level `rieva` |
-| `benches` | ngspice decks, one a bench, and the shared fixture of the whole filter |
-| `tools` | the project's measurements: the pole fit of the sampled output, the settling time and the noise estimate |
-| `tests` | unit tests of the measurements |
-| `signoff` | the configuration, the copy of the locked limits and the pending list |
-| `doc` | datasheet, design review, failure notes and plots |
+| `spice` | one subcircuit a file: `ota`, `ota_bp`, `bias`, `clockgen`, `tgate`, `integrator`, `bp_branches`, `lp_branch`, `noise_load`, `wire_estimate`, `c2_array`, `int_bp`, `int_lp`, `range_bank` and the top level `rieva` |
+| `layout` | the Magic script of the drawn core int_bp and its plot script |
+| `benches` | ngspice decks, one a bench, the shared fixture of the whole filter, and the bench clocks with their generator |
+| `tools` | the project's measurements: the pole fit of the sampled output, the settling time, the noise estimate, the swing record, the kit-rule script and the crossings table |
+| `tests` | unit tests of the measurements, their text cases and the planted faults |
+| `signoff` | the configurations, the copies of the locked limits and the pending list |
+| `doc` | datasheet, design review, failure notes, crossings record and plots |

@@ -41,11 +41,21 @@ At ss, 1.08 V, 70 C, which the operating range allows, int_bp settled in 11.17 u
 |---|---|---|---|---|
 | first cut | one OTA for both, 2 pF noise load on int_bp | 11.32 us | 186.5 uVrms (old estimate, fast) | 1.98 uA |
 | 1 | int_bp's OTA at one and a half times the current (`ota_bp`, every device but the input pair half as wide again), a 3 pF noise load on both integrators | 9.01 us (int_lp, 250 Hz), int_bp 8.35 us | see the noise estimate entry | 2.39 uA |
+| 2 | a third unit on C3 and on C4 of int_lp, int_bp extracted | 9.40 us (int_lp, 250 Hz), int_bp 8.39 us | 174.2 uVrms (fast, 1 kHz), 175.4 uVrms (ff, 1.08 V, 70 C) | 2.39 uA |
 
-The settling figures of attempt 1 are from `signoff sim signoff/rieva.toml settling --corner slow --at temp=70` on commit e253d92. The input pair was kept at its size, so the gate capacitance on inm and the noise gain stay as they were.
+The settling figures of attempt 1 are from `signoff sim signoff/rieva.toml settling --corner slow --at temp=70` on commit e253d92, and those of attempt 2 from `signoff run signoff/rieva.toml` on commit d42e438 and the crossings record of commit 3729ae3. The input pair was kept at its size, so the gate capacitance on inm and the noise gain stay as they were.
 
 ## Cascodes starve during the settling step
 The settling bench now prints the least drain current of each cascode while the integrators settle (commit e4e8098, tt). The PMOS cascodes of int_lp fall to 0.6 nA from 156 nA, and those of int_bp to 24 nA from 244 nA, in the first microseconds of the phase, when the input branches kick the summing node and steer the pair by more than two thirds. The claim of the plan that a cascode never starves was already withdrawn in the design review, and the bench shows that it does starve for a short time. The OTA recovers within the phase, and the settling rows are met with that recovery included, so no change was made.
 
 ## Main job failed on a fresh clone
 `make filter` ran both impulse simulations and then exited 2, because the Makefile expanded its wildcard for the run folders when make read the file, before the runs existed. The recipe now lists the folders when it runs.
+
+## Noise estimate left out switches
+The first estimate counted neither the kT/C of the switch from C4 to inm nor that of the switch from C2 to sum, in both integrators, and took out_lp as stiff when int_lp's C4 was sampled. Its capacitances were constants of the script. The estimate now counts every switch that opens and reads the capacitances from the netlist that the bench is given. On the circuit of attempt 1 above it gave 182.1 uVrms at the fast corner and 183.2 uVrms at ff, 1.08 V, 70 C in the 1 kHz range, which meets the 200 uVrms row but leaves less than 10% margin. The C4-to-inm switches were the largest terms (82.6 uVrms for int_lp, 64.3 uVrms for int_bp, fast). A model of capacitor changes on copies of the netlist gave 171.6 uVrms with C3 = C4 = 3 units in int_lp alone, 176.8 with the same in int_bp alone and 174.8 with 4.5 pF noise loads. int_lp got the third unit (attempt 2), because it has settling time to spare and is not drawn.
+
+## Swing record read over an unsettled envelope
+The first swing measurement took the last 320 samples of out_bp, which at 1 kHz begin 4 ms into a 12 ms run. The envelope of the pole pair was still growing there, its leakage into the harmonic bins read as -58 dBc THD, and a comparison record read 4.4% more amplitude (tt, 1 kHz, `make swing`). The record is now the last 160 samples, where the envelope moves by 0.2%, and the same run reads -73.8 dBc. One run of the same record also stopped the reader, because ngspice printed one time point twice at its ten-digit precision. The reader now keeps the later of two equal time points and still refuses time that falls.
+
+## Input step coupled into the drawn core
+In the first layout of int_bp the settling bench read 37.7 us in the 250 Hz range (int_bp_settling). The bench steps the input inside the stretched phase, and about 0.03 fF from the in track to inm moved the output by 6 uV, against a band of 7.2 uV (0.1% of a 7.2 mV step). The input switch now sits in the gap between the NMOS and PMOS groups with its in contact further from the in_plate contact, and the in track runs at the bottom beside a vss line. int_bp settles alone in 6.38 to 7.22 us.
