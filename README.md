@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/rieva.toml` on commit d42e438, 
 | model Q against transistors | within 0.3 dB | not measured | | the model is not built yet |
 | range-control logic bench and flow (7 rows) | | not measured | | the logic is not built yet |
 
-The run ended in SIGNOFF OPEN: every row above that is not measured is on the pending list, and the planted switch fault was caught. The longest single run was an impulse run of 427 s on one core.
+The run ended in SIGNOFF OPEN: every row above that is not measured is on the pending list, and the planted switch fault was caught. The longest single run was an impulse run of 427 s on one core. `.ci/run` on a fresh clone of commit 1f3bcfc with an empty HOME gave the same figures, 125 unit tests passed, SIGNOFF OPEN for `signoff/rieva.toml` and SIGNOFF PASS for `signoff/int_bp.toml`, and took 1303 s on 8 cores. `make filter` on another fresh clone of that commit exited 0 and wrote the impulse plots.
 
 The drawn core has its own configuration, `signoff/int_bp.toml`. `signoff run signoff/int_bp.toml` on commit 3729ae3 ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match of 80 devices and 20 ports, an area of 192.7 x 172.0 um, 676 fF of extracted wiring, int_bp settling alone in 6.38 to 7.22 us, the project's own kit-rule rows at zero (LU.b worst distance 2.455 um), and the planted dropped-tie fault caught.
 

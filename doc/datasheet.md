@@ -110,7 +110,7 @@ The core passes the kit's KLayout DRC with zero errors and matches its schematic
 
 ## Impulse response
 
-The plots show out_bp sampled at the end of p2 after a single 150 mV input sample, with the fitted pole pair. They are written by `make filter` from the whole filter on transistors at tt.
+The plots show out_bp sampled at the end of p2 after a single 150 mV input sample, with the fitted pole pair. They are written by `make filter` from the whole filter at tt, with int_bp extracted, here from a fresh clone of commit 1f3bcfc with an empty HOME.
 
 ![impulse response, 1 kHz range, tt](plots/impulse_1khz_tt.png)
 
