@@ -17,8 +17,8 @@ FINAL_WINDOW_S = 25e-6
 LEAST_STEP_V = 1e-3
 
 INTEGRATORS = {"bp": ("v(out_a)", "v(a_p2)"), "lp": ("v(out_b)", "v(b_p1)")}
-# int_bp is extracted in copy a, so its amplifier is probed in the schematic copy c
-AMPLIFIERS = {"bp": "xband_c", "lp": "xlow_b.xamp"}
+# int_bp is extracted in copy a, so its amplifier is probed, with its own phase, in the schematic copy c
+AMPLIFIERS = {"bp": ("xband_c", "v(c_p2)"), "lp": ("xlow_b.xamp", "v(b_p1)")}
 SCHEMATIC_COPY = {"bp_schematic": ("v(out_c)", "v(c_p2)")}
 CASCODES = ("xcas_p", "xcas_m", "xncas_p", "xncas_m")
 
@@ -98,7 +98,9 @@ def least_cascode_currents(columns, cascodes, names=tuple(INTEGRATORS)):
     """Least drain current of each cascode while its integrator settles a stretched phase."""
     figures = {}
     for name in names:
-        phase = INTEGRATORS[name][1]
+        amplifier, phase = AMPLIFIERS[name]
+        if phase not in columns:
+            raise MeasurementError(f"the data has no {phase}")
         windows = stretched_phases(columns, phase)
         inside = np.zeros(len(cascodes["time"]), dtype=bool)
         for opened, closed in windows:
@@ -107,7 +109,7 @@ def least_cascode_currents(columns, cascodes, names=tuple(INTEGRATORS)):
             raise MeasurementError(f"the cascode data has too few points in the stretched phases of {name}")
         least = []
         for device in CASCODES:
-            current = np.abs(cascode_column(cascodes, AMPLIFIERS[name], device)[inside]).min()
+            current = np.abs(cascode_column(cascodes, amplifier, device)[inside]).min()
             figures[f"{name}_{device}_min_na"] = current * 1e9
             least.append(current * 1e9)
         figures[f"{name}_cascode_min_na"] = min(least)
