@@ -89,14 +89,16 @@ The noise is an estimate, because ngspice has no periodic noise analysis and its
 
 Each block's shortest bench was also run at the crossings of the operating range (`make crossings`, commit 3729ae3, table in `doc/crossings.md`): ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, ss at 1.32 V and 0 C, and the passives against the transistors (ff with worst-case passives, ss with best-case passives). Every row was met. The worst figures were a settling time of 9.40 us and an OTA gain over the swing of 50.0 dB, both at ss, 1.08 V, 70 C, and a noise estimate of 175.4 uVrms at ff, 1.08 V, 70 C.
 
-The whole filter was run with a sine at f0 giving 300 mVpp at out_bp (`make swing`, circuit of commit e4e8098 on the schematic, before the drawn core and before int_lp's third C3 and C4 unit). out_bp is sampled at the end of p2, and the last 160 samples are taken with a coherent DFT.
+The whole filter was run with a sine at f0 giving 300 mVpp at out_bp (`make swing` on commit 1f3bcfc, int_bp extracted). out_bp is sampled at the end of p2, and the last 160 samples are taken with a coherent DFT.
 
 | corner | range | out_bp (mVpp) | gain at f0 (dB) | THD (dBc) | HD2 (dBc) | HD3 (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 1 kHz | 300.4 | +0.01 | -73.8 | -75.0 | -81.7 |
-| tt | 250 Hz | 295.9 | -0.12 | -60.3 | -61.1 | -69.8 |
-| ss, 1.08 V, 70 C | 1 kHz | 301.3 | +0.04 | -69.9 | -70.8 | -79.4 |
-| ss, 1.08 V, 70 C | 250 Hz | 296.3 | -0.11 | -60.4 | -61.2 | -69.5 |
+| tt | 1 kHz | 300.2 | +0.01 | -73.5 | -74.8 | -81.3 |
+| tt | 250 Hz | 295.2 | -0.14 | -60.1 | -60.9 | -69.4 |
+| ss, 1.08 V, 70 C | 1 kHz | 301.3 | +0.04 | -69.6 | -70.4 | -79.2 |
+| ss, 1.08 V, 70 C | 250 Hz | 295.9 | -0.12 | -60.2 | -61.0 | -69.2 |
+
+An earlier run of the same record on the schematic, before int_lp's third C3 and C4 unit (circuit of commit e4e8098), gave THD within 0.4 dB of these figures.
 
 The 250 Hz range is 10 to 13 dB more distorted than the 1 kHz range, mostly in the second harmonic. The cause has not been found yet.
 
@@ -122,6 +124,6 @@ The plots show out_bp sampled at the end of p2 after a single 150 mV input sampl
 - The input-referred noise is an estimate from kT/C and OTA .noise folded at the clock rate, because ngspice has no periodic noise analysis.
 - out_bp is valid only at the end of p2. During p1 it carries the OTA offset of int_bp, up to about 10 mV.
 - The settling steps starve the PMOS cascodes of both OTAs for a short time (down to 0.01 nA at the slow corner). The settling rows are met with that recovery included.
-- The swing record was made on the schematic before the final circuit. The 250 Hz range shows -60 dBc THD at 300 mVpp, and its cause is not yet known.
+- The 250 Hz range shows -60 dBc THD at 300 mVpp in the swing record, 10 to 13 dB worse than the 1 kHz range, and its cause is not yet known.
 - In the drawn core the C2 units surround the branch capacitors from above and from the sides only, so the two groups share a centroid across the array but not from top to bottom.
 - With no range-control logic yet, range_sel and clear must be driven as the benches drive them: range_sel changes only inside a clear pulse of at least four clock periods. After clear falls, out_bp rings by 0.6 to 1.1 mV (the fitted free response of the impulse runs), which falls by e^-4 within the 256 clock periods of the ready count in the 1 kHz range and within the 1024 of the 250 Hz range.
