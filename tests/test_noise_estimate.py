@@ -242,23 +242,22 @@ def test_netlist_missing_a_capacitor_fails(tmp_path):
     assert "Cd of int_bp" in result.stderr
 
 
-def test_failed_simulation_fails(tmp_path):
+def run_with_fake_ngspice(tmp_path, script):
     fake = tmp_path / "bin"
     fake.mkdir()
     ngspice = fake / "ngspice"
-    ngspice.write_text("#!/bin/sh\necho 'Error: simulation interrupted'\nexit 1\n")
+    ngspice.write_text(f"#!/bin/sh\n{script}\n")
     ngspice.chmod(0o755)
-    result = run_command(tmp_path, PATH=f"{fake}:{os.environ['PATH']}")
+    return run_command(tmp_path, PATH=f"{fake}:{os.environ['PATH']}")
+
+
+def test_failed_simulation_fails(tmp_path):
+    result = run_with_fake_ngspice(tmp_path, "echo 'Error: simulation interrupted'\nexit 1")
     assert result.returncode != 0 and result.stdout == ""
     assert "ngspice failed" in result.stderr
 
 
 def test_simulation_without_figures_fails(tmp_path):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    ngspice = fake / "ngspice"
-    ngspice.write_text("#!/bin/sh\necho 'No. of Data Rows : 1'\nexit 0\n")
-    ngspice.chmod(0o755)
-    result = run_command(tmp_path, PATH=f"{fake}:{os.environ['PATH']}")
+    result = run_with_fake_ngspice(tmp_path, "echo 'No. of Data Rows : 1'\nexit 0")
     assert result.returncode != 0 and result.stdout == ""
     assert "no capacitance at inm" in result.stderr
