@@ -240,7 +240,7 @@ def fit_impulse(y, j, amplitude, pole):
     return solution, pole, residual
 
 
-def impulse(cycles):
+def impulse(cycles, count=IMPULSE_CYCLES):
     x = cycles["input"]
     k = int(np.argmax(abs(x)))
     amplitude = x[k]
@@ -249,21 +249,21 @@ def impulse(cycles):
     stray = np.nonzero(abs(x) > STRAY_INPUT * abs(amplitude))[0]
     if len(stray) > 1:
         raise FitError(f"{len(stray)} input samples exceed {100 * STRAY_INPUT:.0f}% of the pulse")
-    if k + IMPULSE_CYCLES > len(cycles["out"]):
-        raise FitError(f"only {len(cycles['out']) - k} cycles recorded from the pulse, {IMPULSE_CYCLES} needed")
+    if k + count > len(cycles["out"]):
+        raise FitError(f"only {len(cycles['out']) - k} cycles recorded from the pulse, {count} needed")
     if k < PRE_CYCLES:
         raise FitError(f"only {k} cycles recorded before the pulse, {PRE_CYCLES} needed")
 
     # first guess of the pole from the record after the pulse alone
-    y = cycles["out"][k:k + IMPULSE_CYCLES]
-    theta, _ = fit_mode(y[1:], np.arange(1, IMPULSE_CYCLES))
+    y = cycles["out"][k:k + count]
+    theta, _ = fit_mode(y[1:], np.arange(1, count))
     guess = theta[3] + 1j * theta[4]
 
-    j = np.arange(-PRE_CYCLES, IMPULSE_CYCLES)
-    record = cycles["out"][k - PRE_CYCLES:k + IMPULSE_CYCLES]
+    j = np.arange(-PRE_CYCLES, count)
+    record = cycles["out"][k - PRE_CYCLES:k + count]
     solution, pole, residual = fit_impulse(record, j, amplitude, guess)
     c, free, h0, residue = solution[0], solution[1] + 1j * solution[2], solution[3], solution[4] + 1j * solution[5]
-    h = (y - c - 2 * np.real(free * pole ** np.arange(IMPULSE_CYCLES))) / amplitude
+    h = (y - c - 2 * np.real(free * pole ** np.arange(count))) / amplitude
     peak = max(abs(h))
     fit_residual_pct = 100 * np.sqrt(np.mean(residual ** 2)) / abs(amplitude) / peak
     if fit_residual_pct > RESIDUAL_MAX_PCT:
@@ -297,7 +297,7 @@ def impulse(cycles):
         "free_mv": 1e3 * 2 * abs(free),
         "fit_residual_pct": fit_residual_pct,
         "onset_error_pct": onset_error_pct,
-        "samples": IMPULSE_CYCLES,
+        "samples": count,
     }
     plot_data = {"h": h, "residue": residue, "pole": pole}
     return figures, plot_data
