@@ -1,10 +1,11 @@
 CONFIG := signoff/rieva.toml
 JOBS ?= $(shell nproc)
 SIM := signoff sim $(CONFIG) -j $(JOBS)
-BENCHES := impulse offset supply settling stability ota_dc noise_estimate clockgen tgate
+BENCHES := impulse offset supply settling stability ota_dc noise_estimate clockgen tgate model model_thd \
+	ctrl_bench ctrl_flow
 FILTER_RUNS := build/filter/spec/impulse
 
-.PHONY: all filter test unit signoff $(BENCHES) crossings swing clean
+.PHONY: all filter test unit signoff $(BENCHES) crossings swing gain_check clean
 
 all: filter
 
@@ -36,6 +37,10 @@ crossings:
 swing:
 	signoff sim signoff/crossings.toml swing --corner tt,slow_hot -j $(JOBS) --out build/swing
 
+# one point of the model's Q against amplifier gain, on transistors with the bias raised
+gain_check:
+	signoff sim signoff/crossings.toml model_low_gain --corner tt --at range_sel=0 -j 1 --out build/gain_check
+
 clean:
 	rm -rf build
 
@@ -49,7 +54,7 @@ build/layout/int_bp.gds: layout/int_bp.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int_bp.tcl </dev/null
 	test -s $@
-signoff filter crossings swing $(BENCHES): layout
+signoff filter crossings swing gain_check $(BENCHES): layout
 test: int_bp
 int_bp: layout
 	signoff run signoff/int_bp.toml -j $(JOBS)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Q of the real-number model against Q of the transistors at one corner and range."""
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -42,12 +43,16 @@ def bench_lines(name, dropped):
     return kept
 
 
-def transistor_deck(folder, header, netlist, netlist_text):
+def transistor_deck(folder, header, netlist, netlist_text, iref=model_params.IREF):
     """The impulse bench with the cells under test and the rest of the filter from spice/."""
     cells = Path(folder) / "filter_cells.spice"
     cells.write_text(project_cells(netlist_text))
     impulse = bench_lines("impulse.sp", {"filter_fixture.spice"})
     fixture = bench_lines("filter_fixture.spice", {"../spice/rieva.spice"})
+    sources = [k for k, line in enumerate(fixture) if line.split()[:3] == ["iref_source", "vdd", "iref"]]
+    if len(sources) != 1:
+        raise model_params.ModelError(f"the filter fixture holds {len(sources)} iref sources, one expected")
+    fixture[sources[0]] = f"iref_source vdd iref {iref:.6g}"
     deck = [impulse[0], f".include {header}", f".include {netlist}", f".include {cells}"] + fixture + impulse[1:]
     runs = [k for k, line in enumerate(deck) if line.split()[:1] == ["tran"]]
     if len(runs) != 1:
@@ -65,22 +70,28 @@ def fit(path):
         raise model_params.ModelError(f"pole fit of {path}: {error}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Q of the model against Q of the transistors")
+    parser.add_argument("--iref", type=float, default=model_params.IREF,
+                        help="bias reference in A for both; a larger one lowers the amplifiers' gain")
+    arguments = parser.parse_args(argv)
     try:
         folder, header, netlist, header_text, netlist_text, range_sel = model_params.corner_environment()
         parameters, curves, sources = model_params.block_parameters(
-            folder, header, netlist, header_text, netlist_text, range_sel)
+            folder, header, netlist, header_text, netlist_text, range_sel, arguments.iref)
 
         samples = model_params.run_model(folder, "model", parameters,
                                          {"stimulus": "impulse", "cycles": MODEL_CYCLES, "range_sel": range_sel})
         model = fit(samples)
 
-        model_params.run_ngspice(folder, "transistors.sp", transistor_deck(folder, header, netlist, netlist_text))
+        model_params.run_ngspice(folder, "transistors.sp",
+                                 transistor_deck(folder, header, netlist, netlist_text, arguments.iref))
         transistors = fit(str(Path(folder) / "samples.txt"))
     except model_params.ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    print(f"iref_na = {1e9 * arguments.iref:.4g}")
     model_params.print_parameters(parameters, curves, sources)
     for name in ("q_db", "f0_hz", "f0_error_pct", "gain_db"):
         print(f"model_{name} = {model[name]:.6g}")

@@ -19,6 +19,7 @@ TESTBENCH = ROOT / "benches" / "model_tb.sv"
 # output levels of the gain table, and the 300 mVpp swing
 LEVELS = [round(0.45 + 0.025 * k, 3) for k in range(17)]
 SWING = (0.50, 0.80)
+IREF = 100e-9
 MODEL_CYCLES_LIMIT = 20000
 
 
@@ -74,13 +75,13 @@ def run_ngspice(folder, deck_name, lines):
 
 # amplifier gain against output level, in the servo circuit of the ota_dc bench
 
-def gain_deck(cell, header, netlist):
+def gain_deck(cell, header, netlist, iref=IREF):
     levels = " ".join(f"{level:.3f}" for level in LEVELS)
     return [
         f"rieva {cell} gain against output level",
         f".include {header}",
         f".include {netlist}",
-        "iref_source vdd iref dc 100n",
+        f"iref_source vdd iref dc {iref:.6g}",
         "xbias iref vbp vbpc vbnc vbn vdd vss bias",
         f"xamp inp inm out vbp vbpc vbnc vbn vdd vss {cell}",
         "vdd vdd 0 {vdd}",
@@ -122,8 +123,8 @@ def read_gain(text, cell):
     return values[:, 0], values[:, 1], values[:, 2]
 
 
-def amplifier_curve(folder, cell, header, netlist, vcm):
-    text = run_ngspice(folder, f"gain_{cell}.sp", gain_deck(cell, header, netlist))
+def amplifier_curve(folder, cell, header, netlist, vcm, iref=IREF):
+    text = run_ngspice(folder, f"gain_{cell}.sp", gain_deck(cell, header, netlist, iref))
     levels, gain_db, inputs = read_gain(text, cell)
     if np.any(np.diff(levels) <= 0):
         raise ModelError(f"the output levels of {cell} do not rise")
@@ -192,7 +193,7 @@ def amplifier_capacitance(folder, cells, header, netlist):
         raise ModelError(str(error))
 
 
-def block_parameters(folder, header, netlist, header_text, netlist_text, range_sel):
+def block_parameters(folder, header, netlist, header_text, netlist_text, range_sel, iref=IREF):
     """Every model parameter from the netlist under test and from simulations of its blocks."""
     vcm = header_param(header_text, "vcm")
     try:
@@ -205,7 +206,7 @@ def block_parameters(folder, header, netlist, header_text, netlist_text, range_s
     curves = {}
     for side, suffix in (("bp", "A"), ("lp", "B")):
         parameters[f"CP_INM_{suffix}"] += gate[(side, "inm")]
-        curve = amplifier_curve(folder, cells[side], header, netlist, vcm)
+        curve = amplifier_curve(folder, cells[side], header, netlist, vcm, iref)
         curves[side] = curve
         parameters[f"{side.upper()}_GAIN_TABLE"] = curve["table"]
         parameters[f"{side.upper()}_OFFSET"] = curve["offset"]

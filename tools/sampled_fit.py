@@ -299,7 +299,7 @@ def impulse(cycles, count=IMPULSE_CYCLES):
         "onset_error_pct": onset_error_pct,
         "samples": count,
     }
-    plot_data = {"h": h, "residue": residue, "pole": pole}
+    plot_data = {"h": h, "h0": h0, "residue": residue, "pole": pole, "fs": fs}
     return figures, plot_data
 
 
@@ -351,15 +351,25 @@ def plot(path, figures, plot_data):
     n = np.arange(len(h))
     smooth = np.linspace(0, len(h) - 1, 20 * len(h))
     fitted = 2 * np.real(plot_data["residue"] * plot_data["pole"] ** smooth)
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axes.plot(smooth, fitted, color="tab:blue", linewidth=0.8, label="fitted pole pair")
-    axes.plot(n, h, ".", color="black", markersize=3, label="out_bp at the end of p2")
-    axes.set_xlabel("clock cycle n")
-    axes.set_ylabel("h(n)")
-    axes.set_title(f"Q = {figures['q']:.3f}, f0 = {figures['f0_hz']:.1f} Hz, "
-                   f"gain = {figures['gain_db']:+.3f} dB", fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.3), dpi=100)
+    left.plot(smooth, fitted, color="tab:blue", linewidth=0.8, label="fitted pole pair")
+    left.plot(n, h, ".", color="black", markersize=2.5, label="out_bp at the end of p2")
+    left.set_xlabel("clock cycle n")
+    left.set_ylabel("h(n)")
+    left.grid(True, linewidth=0.3)
+    left.legend(fontsize=7)
+
+    # |H(f)| of the fitted pole pair and direct term
+    f0, fs = figures["f0_hz"], plot_data["fs"]
+    f = np.logspace(np.log10(f0 / 10), np.log10(min(10 * f0, 0.49 * fs)), 400)
+    magnitude = abs(response(plot_data["h0"], plot_data["residue"], plot_data["pole"], f, fs))
+    right.semilogx(f, 20 * np.log10(magnitude), color="tab:blue", linewidth=0.9)
+    right.set_xlabel("frequency (Hz)")
+    right.set_ylabel("|H(f)| (dB)")
+    right.set_ylim(-40, 5)
+    right.grid(True, which="both", linewidth=0.3)
+    figure.suptitle(f"Q = {figures['q']:.3f}, f0 = {figures['f0_hz']:.1f} Hz, "
+                    f"centre gain = {figures['gain_db']:+.3f} dB", fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
