@@ -104,16 +104,22 @@ def test_only_the_synchroniser_input_may_be_unconstrained():
 
 # final GDS
 
-def test_density_rules_are_counted_apart():
-    violations, density = cf.drc_violations(case("drc_density.lyrdb"), case("drc_density.log"))
-    assert violations == 0
-    assert density == {"AFil.g/g1": 1, "M1.j/k": 1, "M1Fil.h/k": 1}
+def test_density_markers_count():
+    violations, rules = cf.drc_violations(case("drc_density.lyrdb"), case("drc_density.log"))
+    assert violations == 3
+    assert rules == {"AFil.g/g1": 1, "M1.j/k": 1, "M1Fil.h/k": 1}
 
 
-def test_drc_markers_of_other_rules_count():
-    violations, density = cf.drc_violations(case("drc_spacing.lyrdb"), case("drc_spacing.log"))
-    assert violations == 2
-    assert len(density) == 3
+def test_every_rule_counts():
+    violations, rules = cf.drc_violations(case("drc_spacing.lyrdb"), case("drc_spacing.log"))
+    assert violations == 5
+    assert rules == {"AFil.g/g1": 1, "M1.b": 2, "M1.j/k": 1, "M1Fil.h/k": 1}
+    assert cf.breakdown(rules) == "AFil.g/g1 1, M1.b 2, M1.j/k 1, M1Fil.h/k 1"
+
+
+def test_filled_block_is_clean():
+    assert cf.drc_violations(case("drc_clean.lyrdb"), case("drc_clean.log")) == (0, {})
+    assert cf.breakdown({}) == "none"
 
 
 @pytest.mark.parametrize("report, log, message", [
@@ -125,6 +131,47 @@ def test_drc_markers_of_other_rules_count():
 def test_drc_failures(report, log, message):
     with pytest.raises(cf.FlowError, match=message):
         cf.drc_violations(case(report), case(log))
+
+
+def write_gds(path, layers):
+    import klayout.db as db
+    layout = db.Layout()
+    top = layout.create_cell("rieva_ctrl")
+    for layer in layers:
+        top.shapes(layout.layer(*layer)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(path))
+    return path
+
+
+def test_fill_on_every_layer(tmp_path):
+    cf.check_fill(write_gds(tmp_path / "filled.gds", [*cf.FILL_LAYERS.values(), cf.VIA1_LAYER]))
+
+
+def test_missing_fill_is_named(tmp_path):
+    path = write_gds(tmp_path / "filled.gds", [(8, 22), (10, 22), cf.VIA1_LAYER])
+    empty = "Activ, GatPoly, Metal3, Metal4, Metal5, TopMetal1, TopMetal2"
+    with pytest.raises(cf.FlowError, match=f"nothing on {empty}$"):
+        cf.check_fill(path)
+
+
+def test_fill_without_routing_fails(tmp_path):
+    with pytest.raises(cf.FlowError, match="no Via1"):
+        cf.check_fill(write_gds(tmp_path / "filled.gds", cf.FILL_LAYERS.values()))
+
+
+def test_unreadable_gds_fails(tmp_path):
+    with pytest.raises(cf.FlowError, match="can't read"):
+        cf.check_fill(tmp_path / "absent.gds")
+
+
+def test_make_variables():
+    text = "KLAYOUT_CMD: /usr/bin/klayout\nKLAYOUT_DRC_FILE: /deck.lydrc\nmake: Nothing to be done\n"
+    assert cf.make_variables(text, ["KLAYOUT_CMD", "KLAYOUT_DRC_FILE"]) == {"KLAYOUT_CMD": "/usr/bin/klayout",
+                                                                            "KLAYOUT_DRC_FILE": "/deck.lydrc"}
+    with pytest.raises(cf.FlowError, match="no value of KLAYOUT_CMD"):
+        cf.make_variables("KLAYOUT_CMD: \n", ["KLAYOUT_CMD"])
+    with pytest.raises(cf.FlowError, match="no value of SCRIPTS_DIR"):
+        cf.make_variables(text, ["SCRIPTS_DIR"])
 
 
 # report
@@ -168,17 +215,25 @@ base = Path(arguments["WORK_HOME"])
 if "finish" in sys.argv:
     if os.environ.get("FAKE_FLOW_FAILS"):
         sys.exit(2)
-    for kind in ("logs", "reports"):
+    for kind in ("logs", "reports", "results"):
         (base / kind / "ihp-sg13g2" / "rieva_ctrl" / "base").mkdir(parents=True)
     shutil.copy(cases / "route_open.log", base / "logs/ihp-sg13g2/rieva_ctrl/base/5_2_route.log")
     shutil.copy(cases / "route_two.rpt", base / "reports/ihp-sg13g2/rieva_ctrl/base/5_route_drc.rpt")
-elif "drc" in sys.argv:
-    print("Error: KLayout not found in PATH")
-    sys.exit(1)
+    (base / "results/ihp-sg13g2/rieva_ctrl/base/6_final.gds").write_bytes(b"")
+elif any(argument.startswith("print-") for argument in sys.argv):
+    print("KLAYOUT_CMD: " + os.environ["FAKE_KLAYOUT"])
+    print("KLAYOUT_DRC_FILE: /nowhere/sg13g2_minimal.lydrc")
+    print("SCRIPTS_DIR: " + os.environ["FAKE_SCRIPTS"])
 elif "corner_timing" in arguments.get("RUN_SCRIPT", ""):
     print((cases / ("timing_" + os.environ["TIMING_CORNER"] + ".log")).read_text())
 else:
     print((cases / "layout_clean.log").read_text())
+"""
+
+
+# runs the fake KLayout named by KLAYOUT_CMD, as the flow's own klayout.sh does
+FAKE_KLAYOUT_SH = """#!/bin/sh
+$KLAYOUT_CMD "$@"
 """
 
 
@@ -188,6 +243,10 @@ def run_script(tmp_path, **extra):
     make = folder / "make"
     make.write_text(FAKE_MAKE.format(python=sys.executable))
     make.chmod(0o755)
+    klayout_sh = folder / "klayout.sh"
+    klayout_sh.write_text(FAKE_KLAYOUT_SH)
+    klayout_sh.chmod(0o755)
+    extra = {"FAKE_KLAYOUT": "false", "FAKE_SCRIPTS": str(folder), **extra}
     flow_home = tmp_path / "flow"
     flow_home.mkdir()
     (flow_home / "Makefile").write_text("")
@@ -205,7 +264,21 @@ def test_a_check_that_cannot_run_prints_no_figure(tmp_path):
     assert "drc_violations" not in figures and "violations" not in figures
     assert figures["route_violations"] == "2"
     assert figures["hold_slack_fast_ns"] == "0.0976"
-    assert "drc.log failed" in errors
+    assert "fill.log failed" in errors
+
+
+def test_a_fill_that_writes_nothing_fails(tmp_path):
+    code, figures, errors = run_script(tmp_path, FAKE_KLAYOUT="true")
+    assert code != 0
+    assert "drc_violations" not in figures
+    assert "can't read" in errors and "rieva_ctrl_filled.gds" in errors
+
+
+def test_no_klayout_no_drc(tmp_path):
+    code, figures, errors = run_script(tmp_path, FAKE_KLAYOUT="")
+    assert code != 0
+    assert "drc_violations" not in figures
+    assert "no value of KLAYOUT_CMD" in errors
 
 
 def test_a_failed_flow_prints_nothing(tmp_path):

@@ -20,6 +20,7 @@ FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
 # time-outs in seconds
 FLOW_SECONDS = 420
+FILL_SECONDS = 120
 DRC_SECONDS = 120
 CHECK_SECONDS = 120
 
@@ -29,8 +30,10 @@ SYNCHRONISER_INPUTS = ("req_meta",)
 # a slack this large means that no path was timed
 LARGEST_SLACK_NS = 1e6
 
-# Via1 in the kit's GDS layer map
+# the kit's GDS layer map
 VIA1_LAYER = (19, 0)
+FILL_LAYERS = {"Activ": (1, 22), "GatPoly": (5, 22), "Metal1": (8, 22), "Metal2": (10, 22), "Metal3": (30, 22),
+               "Metal4": (50, 22), "Metal5": (67, 22), "TopMetal1": (126, 22), "TopMetal2": (134, 22)}
 
 FIGURE = re.compile(r"^(timing|layout) (\w+) = (.*)$")
 NUMBER = re.compile(r"^-?\d+(\.\d+)?$")
@@ -188,7 +191,7 @@ def timing_figures(text, corner):
 # final GDS
 
 def drc_markers(text):
-    """Markers for each rule in a KLayout report database, and the rules that are density rules."""
+    """Markers for each rule in a KLayout report database."""
     try:
         database = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:
@@ -196,15 +199,11 @@ def drc_markers(text):
     if database.tag != "report-database" or database.find("categories") is None:
         raise FlowError("the DRC report is not a KLayout report database")
     counts = {}
-    density = set()
     for category in database.find("categories").findall("category"):
         name = category.findtext("name")
         if not name:
             raise FlowError("the DRC report has a rule without a name")
         counts[name] = 0
-        description = (category.findtext("description") or "").lower()
-        if "density" in description or "coverage ratio" in description:
-            density.add(name)
     if not counts:
         raise FlowError("the DRC report has no rules")
     for item in database.iterfind("items/item"):
@@ -212,7 +211,7 @@ def drc_markers(text):
         if name not in counts:
             raise FlowError(f"the DRC report has a marker of unknown rule {name!r}")
         counts[name] += int(item.findtext("multiplicity") or 1)
-    return counts, density
+    return counts
 
 
 def drc_logged_errors(text):
@@ -223,18 +222,17 @@ def drc_logged_errors(text):
 
 
 def drc_violations(report_text, log_text):
-    """Markers outside the density rules, and the density rules that have markers."""
-    counts, density = drc_markers(report_text)
+    """Every marker, density rules included, and the rules that have markers."""
+    counts = drc_markers(report_text)
     logged = drc_logged_errors(log_text)
-    if sum(counts.values()) != logged:
-        raise FlowError(f"the DRC log counts {logged} errors but its report holds {sum(counts.values())}")
-    # The kit's density rules hold for the whole chip after its fill, which a lone block can't meet,
-    # so they are reported apart and not counted.
-    broken_density = {name: count for name, count in counts.items() if name in density and count}
-    return sum(count for name, count in counts.items() if name not in density), broken_density
+    total = sum(counts.values())
+    if total != logged:
+        raise FlowError(f"the DRC log counts {logged} errors but its report holds {total}")
+    return total, {name: count for name, count in counts.items() if count}
 
 
-def gds_vias(path):
+def gds_shapes(path, layers):
+    """Shapes on each (layer, datatype) of the top cell, its instances included."""
     try:
         import klayout.db as db
     except ImportError:
@@ -244,15 +242,42 @@ def gds_vias(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise FlowError(f"can't read {path}: {error}")
-    layer = layout.find_layer(*VIA1_LAYER)
-    if layer is None:
-        return 0
-    shapes = layout.top_cell().begin_shapes_rec(layer)
-    count = 0
-    while not shapes.at_end():
-        count += 1
-        shapes.next()
-    return count
+    counts = {}
+    for layer in layers:
+        index = layout.find_layer(*layer)
+        counts[layer] = 0
+        if index is None:
+            continue
+        shapes = layout.top_cell().begin_shapes_rec(index)
+        while not shapes.at_end():
+            counts[layer] += 1
+            shapes.next()
+    return counts
+
+
+def check_fill(path):
+    counts = gds_shapes(path, FILL_LAYERS.values())
+    empty = [name for name, layer in FILL_LAYERS.items() if counts[layer] == 0]
+    if empty:
+        raise FlowError(f"the fill put nothing on {', '.join(empty)}")
+    if gds_shapes(path, [VIA1_LAYER])[VIA1_LAYER] == 0:
+        raise FlowError("the filled GDS has no Via1 shapes, so its DRC would not see the routing")
+
+
+def make_variables(text, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}: (.*)$", text, re.MULTILINE)
+        if len(found) != 1 or not found[0].strip():
+            raise FlowError(f"the flow gives no value of {name}")
+        values[name] = found[0].strip()
+    return values
+
+
+def breakdown(rules):
+    if not rules:
+        return "none"
+    return ", ".join(f"{name} {count}" for name, count in sorted(rules.items()))
 
 
 # report
@@ -326,13 +351,26 @@ def measure(work, make, measured, errors):
         measured["route_violations"] = route_violations(log, report)
 
     def drc():
-        run(make + ["drc"], work, work / "drc.log", DRC_SECONDS)
-        if gds_vias(results / "6_final.gds") == 0:
-            raise FlowError("the final GDS has no Via1 shapes, so its DRC would not see the routing")
-        violations, density = drc_violations(read(reports / "6_drc.lyrdb"), read(logs / "6_drc.log"))
-        if density:
-            rules = ", ".join(f"{name} {count}" for name, count in sorted(density.items()))
-            print(f"ctrl_flow: density markers, not counted in drc_violations: {rules}", file=sys.stderr)
+        names = ("KLAYOUT_CMD", "KLAYOUT_DRC_FILE", "SCRIPTS_DIR")
+        output = run(make + [f"print-{name}" for name in names], work, work / "variables.log", CHECK_SECONDS)
+        flow = make_variables(output, names)
+        klayout = [str(Path(flow["SCRIPTS_DIR"]) / "klayout.sh"), "-zz"]
+        extra = {"KLAYOUT_CMD": flow["KLAYOUT_CMD"]}
+
+        # fill by the kit's scripts, copied beside the design
+        final, filled = results / "6_final.gds", work / f"{NAME}_filled.gds"
+        if not final.is_file():
+            raise FlowError(f"{final} is missing")
+        run(klayout + ["-r", str(DESIGN / "filler.py"), "-rd", f"output_file={filled}", str(final)],
+            work, work / "fill.log", FILL_SECONDS, extra)
+        check_fill(filled)
+
+        # the stock flow's DRC command, on the filled GDS
+        report = work / f"{NAME}_filled_drc.lyrdb"
+        output = run(klayout + ["-rd", f"in_gds={filled}", "-rd", f"report_file={report}",
+                                "-r", flow["KLAYOUT_DRC_FILE"]], work, work / "drc.log", DRC_SECONDS, extra)
+        violations, rules = drc_violations(read(report), output)
+        print(f"ctrl_flow: DRC markers by rule: {breakdown(rules)}", file=sys.stderr)
         measured["drc_violations"] = violations
 
     for corner in CORNERS:
@@ -343,7 +381,7 @@ def measure(work, make, measured, errors):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Take rieva_ctrl through the stock OpenROAD flow and time it.")
+    parser = argparse.ArgumentParser(description="Take rieva_ctrl through the stock OpenROAD flow and fill it.")
     parser.add_argument("work", nargs="?", help="work folder (default: $SIGNOFF_DIR, else build/ctrl_flow)")
     arguments = parser.parse_args()
     started = time.monotonic()
@@ -357,6 +395,8 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         for folder in FLOW_FOLDERS:
             shutil.rmtree(work / folder, ignore_errors=True)
+        for output in (f"{NAME}_filled.gds", f"{NAME}_filled_drc.lyrdb"):
+            (work / output).unlink(missing_ok=True)
 
         # make runs in the work folder, so nothing lands in FLOW_HOME
         make = ["make", "-f", str(Path(flow_home) / "Makefile"), f"FLOW_HOME={flow_home}",

@@ -25,5 +25,7 @@ export FASTROUTE_TCL = $(CTRL_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells are left out because, placed after routing, they can break M1.b.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Decap cells fill the rows too. The Activ fill finds no room between the rows' well edges, so the
+# decaps' own Activ is what brings the block up to the 35 % global minimum of AFil.g. Placed after
+# routing, a decap can break M1.b, which the DRC of the filled GDS would report.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_decap_4 sg13g2_decap_8
