@@ -5,7 +5,7 @@ BENCHES := impulse offset supply settling stability ota_dc noise_estimate clockg
 	ctrl_bench ctrl_flow
 FILTER_RUNS := build/filter/spec/impulse
 
-.PHONY: all filter test unit signoff $(BENCHES) crossings swing gain_check clean
+.PHONY: all filter test unit signoff $(BENCHES) crossings swing gain_check model_plots clean
 
 all: filter
 
@@ -37,6 +37,11 @@ crossings:
 swing:
 	signoff sim signoff/crossings.toml swing --corner tt,slow_hot -j $(JOBS) --out build/swing
 
+# datasheet curves of the real-number model at tt
+model_plots:
+	$(SIM) model_thd --corner tt --at range_sel=0,1 --out build/model_plots
+	python3 tools/model_plots.py build/model_plots
+
 # one point of the model's Q against amplifier gain, on transistors with the bias raised
 gain_check:
 	signoff sim signoff/crossings.toml model_low_gain --corner tt --at range_sel=0 -j 1 --out build/gain_check
@@ -54,7 +59,7 @@ build/layout/int_bp.gds: layout/int_bp.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int_bp.tcl </dev/null
 	test -s $@
-signoff filter crossings swing gain_check $(BENCHES): layout
+signoff filter crossings swing gain_check model_plots $(BENCHES): layout
 test: int_bp
 int_bp: layout
 	signoff run signoff/int_bp.toml -j $(JOBS)

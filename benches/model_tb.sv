@@ -33,7 +33,7 @@ module model_tb;
   endfunction
 
   task automatic record();
-    $fdisplay(file, "%.6e %.9e %.3f %.9e %.6f %.3f", $realtime * 1.0e-9, out_bp, p2_out ? VDD : 0.0,
+    $fdisplay(file, "%.12e %.9e %.3f %.9e %.6f %.3f", $realtime * 1.0e-9, out_bp, p2_out ? VDD : 0.0,
               vin, VCM, range_sel ? VDD : 0.0);
   endtask
 

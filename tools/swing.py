@@ -16,7 +16,7 @@ def swing(cycles):
     """Amplitude, gain and THD of out_bp sampled at the end of p2, over the last RECORD samples."""
     f0 = F_NOMINAL[cycles["range_sel"]]
     per_period = cycles["fs"] / f0
-    if abs(per_period - round(per_period)) > 0.01 * per_period:
+    if abs(per_period - round(per_period)) > 1e-4 * per_period:
         raise FitError(f"{per_period:.2f} samples a period of {f0:g} Hz is not a whole number")
     per_period = int(round(per_period))
     periods = RECORD // per_period

@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Datasheet curves of the real-number model from the parameters of a model_thd run at tt."""
+import argparse
+import json
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+import model_thd  # noqa: E402
+import sampled_fit  # noqa: E402
+
+ModelError = model_params.ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+PLOTS = ROOT / "doc" / "plots"
+CORNER = "tt"
+RANGES = {0: "1 kHz", 1: "250 Hz"}
+KINDS = {1: "finite-gain-insensitive", 0: "plain"}
+GAINS_DB = list(range(20, 81))
+REFERENCE_GAIN_DB = 160
+Q_TOLERANCE_DB = 0.2
+IMPULSE_CYCLES = 211
+AMPLITUDES_MVPP = list(range(50, 401, 50))
+
+
+def run_records(run):
+    records = {}
+    for range_sel in RANGES:
+        paths = sorted((Path(run) / "spec" / "model_thd").glob(f"{CORNER}_range_sel_{range_sel}*/model_params.json"))
+        if len(paths) != 1:
+            raise ModelError(f"{len(paths)} model_thd records at {CORNER}, range_sel {range_sel} in {run}, one expected")
+        try:
+            record = json.loads(paths[0].read_text())
+        except (OSError, ValueError) as error:
+            raise ModelError(f"cannot read {paths[0]}: {error}")
+        if record.get("corner") != CORNER or record.get("range_sel") != range_sel \
+                or "thd_dbc" not in record.get("figures", {}):
+            raise ModelError(f"{paths[0]} is not the record of a passed model_thd run at {CORNER}, range_sel {range_sel}")
+        records[range_sel] = record
+    return records
+
+
+def revision():
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"cannot run git: {error.strerror}")
+    if result.returncode != 0:
+        raise ModelError(f"git describe failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def run_all(tasks, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(*task) for task in tasks]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
+# Q against a flat OTA gain
+
+def flat_gain(parameters, gain_db, kind):
+    changed = dict(parameters)
+    for side in ("BP", "LP"):
+        name = f"{side}_GAIN_TABLE"
+        if name not in changed:
+            raise ModelError(f"the model_thd parameters hold no {name}")
+        changed[name] = f"-0.5 {gain_db:g} 0.5 {gain_db:g}"
+    changed["FINITE_GAIN_INSENSITIVE"] = kind
+    return changed
+
+
+def q_db(folder, parameters, range_sel, kind, gain_db):
+    name = f"q_range_sel_{range_sel}_{'insensitive' if kind else 'plain'}_{gain_db}db"
+    path = model_params.run_model(folder, name, flat_gain(parameters, gain_db, kind),
+                                  {"stimulus": "impulse", "cycles": IMPULSE_CYCLES, "range_sel": range_sel})
+    try:
+        figures = sampled_fit.impulse(sampled_fit.sample_cycles(model_thd.read_record(path)))[0]
+    except (sampled_fit.FitError, np.linalg.LinAlgError) as error:
+        raise ModelError(f"{name}: pole fit: {error}")
+    if figures["range_sel"] != range_sel:
+        raise ModelError(f"{name}: the record shows range_sel {figures['range_sel']}, {range_sel} was set")
+    return figures["q_db"]
+
+
+def least_gain(gains, values, reference):
+    """Least gain of the grid from which Q stays within Q_TOLERANCE_DB of the reference."""
+    within = np.abs(np.asarray(values) - reference) <= Q_TOLERANCE_DB
+    if not within[-1]:
+        return None
+    k = len(within) - 1
+    while k > 0 and within[k - 1]:
+        k -= 1
+    return gains[k]
+
+
+def q_curves(folder, records, jobs):
+    cases = [(range_sel, kind) for range_sel in RANGES for kind in KINDS]
+    tasks = [(q_db, folder, records[range_sel]["parameters"], range_sel, kind, gain)
+             for range_sel, kind in cases for gain in GAINS_DB + [REFERENCE_GAIN_DB]]
+    values = iter(run_all(tasks, jobs))
+    curves = {}
+    for case in cases:
+        q = [next(values) for _ in GAINS_DB]
+        reference = next(values)
+        curves[case] = {"q_db": q, "reference_db": reference, "least_gain_db": least_gain(GAINS_DB, q, reference)}
+    return curves
+
+
+# THD against amplitude
+
+def thd_curves(folder, records, jobs):
+    tasks = [(model_thd.thd, folder, records[range_sel]["parameters"], range_sel, float(mvpp),
+              f"thd_range_sel_{range_sel}_{mvpp}mvpp") for range_sel in RANGES for mvpp in AMPLITUDES_MVPP]
+    figures = iter(run_all(tasks, jobs))
+    return {range_sel: [next(figures) for _ in AMPLITUDES_MVPP] for range_sel in RANGES}
+
+
+# outputs
+
+def least_gain_lines(curves, run, tag):
+    lines = [
+        f"Generated by tools/model_plots.py from the model_thd run in {run} ({CORNER}, {tag}). Do not edit.",
+        "",
+        f"Least flat OTA gain on a {GAINS_DB[1] - GAINS_DB[0]} dB grid from {GAINS_DB[0]} to {GAINS_DB[-1]} dB "
+        f"that keeps the model's Q within {Q_TOLERANCE_DB} dB of its value at {REFERENCE_GAIN_DB} dB, "
+        "for gains at and above it.",
+        "",
+        f"| integrators | range | Q at {REFERENCE_GAIN_DB} dB (dB) | least gain (dB) |",
+        "|---|---|---|---|",
+    ]
+    for (range_sel, kind), curve in curves.items():
+        least = curve["least_gain_db"]
+        least_text = f"{least}" if least is not None else f"above {GAINS_DB[-1]}"
+        lines.append(f"| {KINDS[kind]} | {RANGES[range_sel]} | {curve['reference_db']:.3f} | {least_text} |")
+    return lines
+
+
+def new_figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    return plt, figure, axes
+
+
+def finish(plt, figure, axes, path, note):
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.text(0.995, 0.005, note, ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def draw_q(path, curves, note):
+    plt, figure, axes = new_figure()
+    colours = {0: "tab:blue", 1: "tab:red"}
+    styles = {1: "-", 0: "--"}
+    for (range_sel, kind), curve in curves.items():
+        axes.plot(GAINS_DB, curve["q_db"], styles[kind], color=colours[range_sel], linewidth=1,
+                  label=f"{KINDS[kind]}, {RANGES[range_sel]}")
+        if curve["least_gain_db"] is not None:
+            k = GAINS_DB.index(curve["least_gain_db"])
+            axes.plot(GAINS_DB[k], curve["q_db"][k], "o", color=colours[range_sel], markersize=4)
+    axes.set_xlabel("OTA open-loop gain, flat (dB)")
+    axes.set_ylabel("Q (dB)")
+    axes.set_title(f"Q of the model against OTA gain ({CORNER}); dots: least gain within "
+                   f"{Q_TOLERANCE_DB} dB", fontsize=9)
+    finish(plt, figure, axes, path, note)
+
+
+def draw_thd(path, curves, note):
+    plt, figure, axes = new_figure()
+    colours = {0: "tab:blue", 1: "tab:red"}
+    for range_sel, points in curves.items():
+        axes.plot([point["out_mvpp"] for point in points], [point["thd_dbc"] for point in points], "o-",
+                  color=colours[range_sel], linewidth=1, markersize=3, label=RANGES[range_sel])
+    axes.set_xlabel("out_bp at f0 (mVpp)")
+    axes.set_ylabel("THD (dBc)")
+    axes.set_title(f"THD of the model at f0 ({CORNER})", fontsize=9)
+    finish(plt, figure, axes, path, note)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Q against OTA gain and THD against amplitude, from the model")
+    parser.add_argument("run", help="output folder of a model_thd run at tt in both ranges")
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    run = arguments.run.rstrip("/")
+    folder = Path(run).resolve() / "model_plots"
+
+    try:
+        tag = revision()
+        records = run_records(run)
+        q = q_curves(folder, records, arguments.jobs)
+        thd = thd_curves(folder, records, arguments.jobs)
+    except ModelError as error:
+        print(f"model_plots: {error}", file=sys.stderr)
+        return 1
+
+    lines = least_gain_lines(q, run, tag)
+    print("\n".join(lines))
+    for range_sel, points in thd.items():
+        for point in points:
+            print(f"thd {RANGES[range_sel]} out_mvpp = {point['out_mvpp']:.2f} thd_dbc = {point['thd_dbc']:.2f}")
+
+    note = f"tools/model_plots.py, model_thd run {run} ({CORNER}, {tag})"
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    (PLOTS / "q_vs_ota_gain.txt").write_text("\n".join(lines) + "\n")
+    draw_q(PLOTS / "q_vs_ota_gain.png", q, note)
+    draw_thd(PLOTS / "model_thd.png", thd, note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
