@@ -38,9 +38,9 @@ swing:
 	signoff sim signoff/crossings.toml swing --corner tt,slow_hot -j $(JOBS) --out build/swing
 
 # datasheet curves of the real-number model at tt
-model_plots:
+model_plots: gain_check
 	$(SIM) model_thd --corner tt --at range_sel=0,1 --out build/model_plots
-	python3 tools/model_plots.py build/model_plots
+	python3 tools/model_plots.py build/model_plots --check build/gain_check
 
 # one point of the model's Q against amplifier gain, on transistors with the bias raised
 gain_check:

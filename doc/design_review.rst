@@ -75,6 +75,7 @@ First review
      - The CI time did not close with mismatch samples at every corner.
      - high
      - Mismatch runs at tt only, each sample a 100-cycle run with its own fit.
+       The model bench keeps its own transistor run on a shorter record.
      - CI wall time in the README
    * - 8
      - The drawn core did not fit 100 x 90 um.
@@ -103,10 +104,13 @@ Second review
      - high
      - ota_dc measures the gain against the output level from 0.50 to 0.80 V
        and prints the worst as ``gain_swing_db``, held to 40 dB at every corner
-       by a row of the project's own. The curve goes into the model when the
-       model is built.
-     - ota_dc (``gain_swing_db``); the model's use of the curve is on the
-       pending list
+       by a row of the project's own. The model takes each OTA's gain as a
+       table of 17 levels from 0.45 to 0.85 V, simulated in the same servo
+       circuit at the corner of the run.
+     - ota_dc (``gain_swing_db``), model_thd (``thd_dbc``), and the planted
+       fault ``bias_cascode_sink_short``, which collapses the gain over the
+       upper half of the swing, fails ``ota_gain_swing_db`` and moves the
+       model's gain and THD
    * - S2
      - The user had to sample out_bp at the end of p2, but had neither a p2 pin
        nor a stated clk edge, so a next stage could read the hold value.
@@ -172,17 +176,21 @@ finding below was repaired, and each names what now covers it.
      - CI time had little room for the extracted core, its configuration and
        the faults.
      - medium
-     - Faults aim at short benches (the switch bench and the kit-rule
-       script). A larger step cap saved 20% on an impulse run but stalled an
-       offset sample, so it was not kept.
+     - Faults aim at short benches (the switch bench, the kit-rule script,
+       ota_dc and the logic bench). A larger step cap saved 20% on an impulse
+       run but stalled an offset sample, so it was not kept. The model bench's
+       own transistor run fits 120 cycles of a 3.4 ms record, where the impulse
+       bench fits 200 cycles of 5.28 ms.
      - CI wall time in the README
    * - R6
      - out_bp rings by 0.8 to 1.4 mV after clear falls, more than the whole
        250 Hz impulse response.
      - low
      - The pole fit separates the ringing from the impulse response, and the
-       datasheet states it.
-     - impulse (``free_mv``)
+       datasheet states it. rieva_ctrl raises ready 256 or 1024 clock periods
+       after clear falls, when the ringing has fallen by e^-4.
+     - impulse (``free_mv``), and ctrl_bench, which checks the ready count in
+       both ranges
    * - R7
      - ``make filter`` exited 2 on a fresh clone because the Makefile expanded
        its wildcard for the run folders before the runs existed.

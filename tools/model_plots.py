@@ -162,8 +162,33 @@ def finish(plt, figure, axes, path, note):
     plt.close(figure)
 
 
-def draw_q(path, curves, note):
+def check_point(run):
+    """Gain at vcm and Q of the model and of the transistors from one model_low_gain run."""
+    logs = sorted(Path(run).glob("spec/model_low_gain/*/command.log"))
+    if len(logs) != 1:
+        raise ModelError(f"{run} holds {len(logs)} model_low_gain runs, one expected")
+    figures = {}
+    for line in logs[0].read_text().splitlines():
+        words = line.split(" = ")
+        if len(words) == 2:
+            try:
+                figures[words[0].strip()] = float(words[1])
+            except ValueError:
+                pass
+    names = ("iref_na", "model_bp_ota_gain_db", "model_lp_ota_gain_db", "model_q_db", "transistor_q_db")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{logs[0]} has no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
+def draw_q(path, curves, note, check):
     plt, figure, axes = new_figure()
+    gain = min(check["model_bp_ota_gain_db"], check["model_lp_ota_gain_db"])
+    axes.plot(gain, check["transistor_q_db"], "x", color="black", markersize=6,
+              label=f"transistors, iref {1e-3 * check['iref_na']:g} uA, 1 kHz")
+    axes.plot(gain, check["model_q_db"], "+", color="black", markersize=8,
+              label="model with its simulated gain table, same bias")
     colours = {0: "tab:blue", 1: "tab:red"}
     styles = {1: "-", 0: "--"}
     for (range_sel, kind), curve in curves.items():
@@ -194,6 +219,7 @@ def draw_thd(path, curves, note):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Q against OTA gain and THD against amplitude, from the model")
     parser.add_argument("run", help="output folder of a model_thd run at tt in both ranges")
+    parser.add_argument("--check", required=True, help="output folder of the model_low_gain run (make gain_check)")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
     run = arguments.run.rstrip("/")
@@ -202,6 +228,7 @@ def main(argv=None):
     try:
         tag = revision()
         records = run_records(run)
+        check = check_point(arguments.check)
         q = q_curves(folder, records, arguments.jobs)
         thd = thd_curves(folder, records, arguments.jobs)
     except ModelError as error:
@@ -209,6 +236,10 @@ def main(argv=None):
         return 1
 
     lines = least_gain_lines(q, run, tag)
+    lines += ["", f"Check on transistors ({arguments.check.rstrip('/')}, tt, 1 kHz): with iref at "
+              f"{1e-3 * check['iref_na']:g} uA the OTA gain at vcm is {check['model_bp_ota_gain_db']:.1f} dB "
+              f"(ota_bp) and {check['model_lp_ota_gain_db']:.1f} dB (ota). Q is {check['transistor_q_db']:.3f} dB "
+              f"on transistors and {check['model_q_db']:.3f} dB from the model with the gain tables of that bias."]
     print("\n".join(lines))
     for range_sel, points in thd.items():
         for point in points:
@@ -217,7 +248,7 @@ def main(argv=None):
     note = f"tools/model_plots.py, model_thd run {run} ({CORNER}, {tag})"
     PLOTS.mkdir(parents=True, exist_ok=True)
     (PLOTS / "q_vs_ota_gain.txt").write_text("\n".join(lines) + "\n")
-    draw_q(PLOTS / "q_vs_ota_gain.png", q, note)
+    draw_q(PLOTS / "q_vs_ota_gain.png", q, note, check)
     draw_thd(PLOTS / "model_thd.png", thd, note)
     return 0
 

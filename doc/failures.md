@@ -59,3 +59,22 @@ The first swing measurement took the last 320 samples of out_bp, which at 1 kHz 
 
 ## Input step coupled into the drawn core
 In the first layout of int_bp the settling bench read 37.7 us in the 250 Hz range (int_bp_settling). The bench steps the input inside the stretched phase, and about 0.03 fF from the in track to inm moved the output by 6 uV, against a band of 7.2 uV (0.1% of a 7.2 mV step). The input switch now sits in the gap between the NMOS and PMOS groups with its in contact further from the in_plate contact, and the in track runs at the bottom beside a vss line. int_bp settles alone in 6.38 to 7.22 us.
+
+## Model gain curve did not follow a collapsing amplifier
+The first real-number model took each OTA's gain as a quartic in dB of the output level, fitted to the ota_dc servo circuit from 0.45 to 0.85 V. On the nominal circuit the fit stayed within 0.34 dB. Under the planted cascode-bias fault the gain falls from 71 dB at 0.50 V to 37 dB at 0.80 V (tt) and to 29 dB at the slow corner, and no quartic followed it within 1 dB, so the model would have hidden the very distortion that the fault causes. The model now takes a table of the 17 simulated levels as a parameter and interpolates it, and holds the end values beyond it.
+
+## Model records lost their clock edges after 10 ms
+The model testbench writes a row 1 ns before and 1 ns after every clock edge, so that the samples read exactly as an ngspice waveform. It printed time with seven significant digits, which cannot tell the two rows apart after about 10 ms. The reader kept the later row of each pair, every edge moved by half a phase, and out_bp was read in the middle of a phase. The long sine runs of model_thd read -106.0 dBc where the correct record gives -109.3 dBc (tt, 1 kHz). The impulse runs of 136 to 211 cycles were not affected. Time is now printed with thirteen digits, and model_thd refuses a record whose rows share a time stamp.
+
+## Density of the routed range-control logic
+The first run of the stock flow on rieva_ctrl left 15 markers in the flow's own DRC deck, every one a density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). The flow's script first left the density rules out of its count, which hid them. Every marker now counts, and the block is filled before its DRC.
+
+| attempt | change | markers left |
+|---|---|---|
+| 1 | the flow's own metal fill (USE_FILL) | 13: Activ, GatPoly, Metal1 to Metal5 |
+| 2 | the kit's filler scripts, as installed | 15, because they fill only inside a seal ring, which a block has not |
+| 3 | the kit's filler scripts copied beside the design and set to fill inside the block boundary, then a closer metal fill spacing (1.0 and then 0.8 um) | 2 (Activ, Metal1), then 1 (Activ at 31.6% against 35%) |
+| 4 | core margins of 25 to 35 um | Activ passed but TopMetal2 fell to 21.6 to 24.1% against 25% |
+| 5 | the original floorplan, decap cells restored among the filler cells, metal fill at 0.8 um | 0 |
+
+Activ fill cannot fit between the rows' well edges, so only the decap cells' own active area lifts the core above the 35% minimum (37.4% in the last run). The decap cells were left out at first because, placed after routing, they can break M1.b. The DRC now counts every marker, and none has appeared.
