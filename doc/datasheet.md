@@ -1,6 +1,20 @@
 # RIEVA datasheet
 
-RIEVA is a second-order switched-capacitor band-pass filter for IHP SG13G2, built for the band-select stage of a wearable heart-sound sensor. It runs from 1.08 to 1.32 V at 0 to 70 C, draws 2.4 uA, and is clocked at 40 kHz. One pin selects a centre frequency of 1 kHz or 250 Hz with a Q of 5 and unity centre gain in both ranges.
+RIEVA is a second-order switched-capacitor band-pass filter for IHP SG13G2, built for the band-select stage of a wearable heart-sound sensor. It runs from 1.08 to 1.32 V at 0 to 70 C, draws 2.4 uA, and is clocked at 40 kHz. One pin selects a centre frequency of 1 kHz or 250 Hz with a Q of 5 and unity centre gain in both ranges. The IP contains the analog filter macro (`rieva`, transistor level), its range-control logic (`rieva_ctrl`, synthesisable SystemVerilog) and a real-number model of the filter (`rieva_model`) for chip-level simulation.
+
+```
+ clk ──► clockgen ──► p1 p1d p2 p2d and complements ──► every switch
+                 └──► p2_out (out_bp is valid at its falling edge)
+ iref ─► bias ──► vbp vbpc vbnc vbn ──► ota_bp in int_bp, ota in int_lp
+
+               ┌──────────── Cd, damping ◄──────────────┐
+ vin ── Cin ──►│ int_bp (integrates in p2, holds in p1) ├──► out_bp ── Cc2 ──► int_lp (integrates in p1) ──► out_lp
+               │ C2A, range_bank adds 3 x C2A            │                     C2B, range_bank adds 3 x C2B     │
+               └──────────── Cc1 ◄────────────────────────────────────────────────────────────────────────────┘
+
+ range_req ──► rieva_ctrl ──► range_sel, clear ──► both integrators and both range banks
+ rst_n ──────►            ──► ready ──► system
+```
 
 ## Operation
 
@@ -15,7 +29,31 @@ int_bp drives the larger load (the 0.5 pF pin, Cc2 of int_lp and its own noise l
 
 Each integrator uses the finite-gain-insensitive scheme of "Reduction of finite-gain effect in switched-capacitor filters" (Nagaraj, Singhal, Viswanathan and Vlach, Electronics Letters, 1985, Fig. 1 and eqns. 1 and 2). In the offset phase C4 holds the output and C3 samples the OTA's error voltage, and C2 floats. In the integration phase C3 sits in series with the OTA input, so the finite-gain error is multiplied by (1 - z^-1). The same sample removes the OTA offset from the integrated charge. The switches from the summing node to vcm and from C4 to the OTA input open on the early phase, and the branch switches on the delayed phase, so the signal-dependent channel charge of the branch switches stays out of the stored samples.
 
+rieva_ctrl runs from the filter clock. It passes range_req through two flip-flops, and after reset and after every change of the synchronised request it holds clear high for four clock periods, moves range_sel inside that pulse, and raises ready once the loop has settled.
+
+## Pins
+
+| pin | block | direction | description |
+|---|---|---|---|
+| vdd, vss | rieva | supply | 1.08 to 1.32 V |
+| vcm | rieva | input | virtual ground near 0.65 V from a 10 kohm source, decoupled by 5.4 pF inside the IP |
+| iref | rieva | input | 100 nA sunk by the IP |
+| clk | rieva, rieva_ctrl | input | 40 kHz, duty 45 to 55%, full swing with 10 ns edges |
+| vin | rieva | input | signal around vcm, 300 mVpp at f0 for 300 mVpp out |
+| range_sel | rieva input, rieva_ctrl output | | 0 selects 1 kHz, 1 selects 250 Hz, changed only while clear is high |
+| clear | rieva input, rieva_ctrl output | | high empties C2 and the range banks of both integrators |
+| out_bp | rieva | output | band-pass output, valid at the falling edge of p2_out, load up to 0.5 pF |
+| out_lp | rieva | output | low-pass output, unbuffered, for test |
+| p2_out | rieva | output | buffered p2 for the sampling clock of the next stage, load up to 0.5 pF |
+| rst_n | rieva_ctrl | input | asynchronous reset, active low, released on a rising edge of clk |
+| range_req | rieva_ctrl | input | requested range, asynchronous level |
+| ready | rieva_ctrl | output | high once out_bp has settled after the last clear |
+
+`rieva_model` has the pins of `rieva`, with vdd, vss, vcm, vin, out_bp and out_lp as real voltages, iref as a real current in amperes, and clk, range_sel, clear and p2_out as logic.
+
 ## Timing
+
+### Clock phases
 
 | phase | when | what happens |
 |---|---|---|
@@ -23,26 +61,36 @@ Each integrator uses the finite-gain-insensitive scheme of "Reduction of finite-
 | p2 | clk low, shortened by the non-overlap | int_bp integrates; int_lp holds and samples out_bp |
 | p1d, p2d | fall 11 to 27 ns after p1 and p2 | the branch switches open |
 
-vin is sampled at the end of p1, which follows the falling edge of clk. out_bp is valid at the end of p2, which is the falling edge of p2_out and follows the rising edge of clk. A next stage must sample out_bp on the falling edge of p2_out. During p1 out_bp carries the hold-phase error, which is the int_bp OTA offset held on C4 (see the table below).
+vin is sampled at the end of p1, which follows the falling edge of clk. out_bp is valid at the end of p2, which is the falling edge of p2_out and follows the rising edge of clk. A next stage must sample out_bp on the falling edge of p2_out. During p1 out_bp carries the hold-phase error, which is the int_bp OTA offset held on C4.
 
-## Pins
+### Range change, clear and ready
 
-| pin | direction | description |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| vcm | input | virtual ground near 0.65 V from a 10 kohm source, decoupled by 5.4 pF inside the IP |
-| iref | input | 100 nA sunk by the IP |
-| clk | input | 40 kHz, duty 45 to 55%, full swing with 10 ns edges |
-| vin | input | signal around vcm, 300 mVpp at f0 for 300 mVpp out |
-| range_sel | input | 0 selects 1 kHz, 1 selects 250 Hz; change it only while clear is high |
-| clear | input | high empties C2 and the range banks of both integrators |
-| out_bp | output | band-pass output, valid at the falling edge of p2_out, load up to 0.5 pF |
-| out_lp | output | low-pass output, unbuffered, for test |
-| p2_out | output | buffered p2 for the sampling clock of the next stage, load up to 0.5 pF |
+Edges are the rising edges of clk (25 us apart), counted from the first edge that samples the new level of range_req.
+
+| event | when |
+|---|---|
+| clear rises | third rising edge (the two synchroniser flip-flops and the change detector) |
+| range_sel changes | on the falling edge of clk half a period after clear rises |
+| clear falls | four periods after it rose (100 us) |
+| ready falls | with clear |
+| ready rises | 256 periods (6.4 ms) after clear falls in the 1 kHz range, 1024 periods (25.6 ms) in the 250 Hz range |
+| a new change during clear | restarts the four periods, and range_sel follows the newest request |
+| rst_n falls | clear high, ready low and range_sel low at once |
+| rst_n rises | clear falls at the sixth rising edge, or a second clear follows if range_req is high |
+
+A pulse on range_req that no rising edge samples is ignored. A pulse that one edge samples gives two changes, so range_sel returns to the level of range_req within one extended clear. After clear falls, out_bp rings by 0.6 to 1.1 mV (the fitted free response of the impulse runs), which falls by e^-4 within the ready count in both ranges.
 
 ## Characteristics
 
-The figures are from `signoff run signoff/rieva.toml` on commit d42e438 at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives), in both ranges where the range matters. Whole-filter figures (marked E) simulate int_bp from its extracted layout and the other blocks from their schematics. Block figures (marked S) are from the schematic. The min and max columns hold the extremes over the three corners.
+The figures are from the fresh-clone CI run of commit ee30cac (`signoff run signoff/rieva.toml` within `make test`) at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives), in both ranges where the range matters. The view column says where each figure comes from:
+
+- E: the whole filter on transistors, int_bp from its extracted layout and every other block from its schematic with junction areas and estimated wire loads.
+- S: one block from its schematic.
+- M: the real-number model, with its parameters from block simulations and the netlist under test at the same corner.
+- L: rieva_ctrl in Icarus Verilog.
+- F: rieva_ctrl routed by the stock OpenROAD flow and timed at the slow and fast Liberty corners.
+
+The min and max columns hold the extremes over the three corners.
 
 | parameter | min | typ (tt) | max | unit | view | notes |
 |---|---|---|---|---|---|---|
@@ -57,13 +105,39 @@ The figures are from `signoff run signoff/rieva.toml` on commit d42e438 at the c
 | hold-phase error on out_bp during p1 | -8.6 | +0.61 (mean) | +10.6 | mV | E | same 30 samples, sigma 5.5 mV |
 | integrator settling to 0.1% | | 7.26 (1 kHz), 7.50 (250 Hz) | 7.50, and 9.40 at slow and 70 C | us | E | 150 mV steps on every input branch |
 | OTA DC gain, ota | 68.3 | 72.4 | | dB | S | output at vcm |
-| OTA DC gain, output 0.50 to 0.80 V | 63.5 | 71.0 | | dB | S | |
+| OTA DC gain, ota_bp | 64.9 | 71.7 | | dB | S | output at vcm, from the model bench's gain tables |
+| OTA DC gain, output 0.50 to 0.80 V | 63.5 (ota), 62.6 (ota_bp) | 71.0 (ota), 70.4 (ota_bp) | | dB | S | ota_bp from the model_thd bench's gain tables |
 | OTA phase margin, worst feedback configuration | 85.3 | 87.2 | | deg | S | both OTAs, both phases |
 | switch on-resistance, 0.45 to 0.85 V | | 7.2 | 35.7 | kohm | S | |
 | clock non-overlap | 11.9 | 16.8 | | ns | S | clk duty 45 to 55% |
 | clock generator current | 58 | 65 | 85 | nA | S | with 0.5 pF on p2_out |
+| Q of the model minus Q of the transistors | +0.001 | +0.001 (1 kHz), +0.026 (250 Hz) | +0.026 | dB | M, E | both from the pole fit to 120 cycles of their own impulse runs |
+| THD at 300 mVpp and f0 | -112.0 | -109.2 (1 kHz), -112.0 (250 Hz) | -91.8 | dBc | M | the model, see below |
+| rieva_ctrl bench failures | | 0 of 9634 checks | | | L | |
+| rieva_ctrl outputs unknown after reset | | 0 | | | L | |
+| rieva_ctrl setup slack, slow and fast | 7498.9 | | | ns | F | 5% derate, 40 kHz clock |
+| rieva_ctrl hold slack, slow and fast | 0.098 | | | ns | F | 5% derate, 0.1 ns clock uncertainty |
+| rieva_ctrl routing, antenna and DRC violations | | 0 | | | F | after fill, every marker of the flow's DRC deck counted |
+| rieva_ctrl size | | 101 cells, 1818 um2 | | | F | |
 
 The offset is measured at the end of p2, where C3 has removed the OTA offset. During p1 out_bp is held by C4 and carries the offset of int_bp's OTA, which reached 10.6 mV in one of the 30 samples. A next stage must therefore sample out_bp on the falling edge of p2_out.
+
+### Q against OTA gain
+
+The first curve shows what the finite-gain-insensitive integrators buy. It is drawn from the model at tt with the capacitors of the netlist under test and a flat OTA gain swept from 20 to 80 dB, for these integrators and for plain ones that keep C2 in feedback (`make model_plots`, commit e73f517 with documentation changes not yet committed).
+
+![Q against OTA gain](plots/q_vs_ota_gain.png)
+
+| integrators | range | least OTA gain for Q within 0.2 dB |
+|---|---|---|
+| finite-gain-insensitive | 1 kHz | 38 dB |
+| plain | 1 kHz | 55 dB |
+| finite-gain-insensitive | 250 Hz | 27 dB |
+| plain | 250 Hz | 55 dB |
+
+The reference reports the same kind of saving for its VLT biquad with a clock 800 times f0 and a Q of 5 (discussion of its Fig. 3): the conventional circuit needs an op-amp gain of at least 5000 (74 dB) to keep the Q error within 0.2 dB, the modified circuit only 100 (40 dB). RIEVA's clock is 40 and 160 times f0, and the saving is 17 dB at 1 kHz and 28 dB at 250 Hz. Below about 35 dB the insensitive integrators raise Q in the 1 kHz range (+0.5 dB at 20 to 30 dB), and the plain ones lower it. Both OTAs of RIEVA keep at least 62.6 dB over the whole swing at the three corners (50.0 dB for ota at the worst crossing), where the curves are flat.
+
+One point was checked on transistors (`make gain_check`, commit 443a57f, tt, 1 kHz). A bench-only change of the bias, iref raised from 100 nA to 2 uA, lowers the OTA gain at vcm to 37.1 dB (ota_bp) and 37.5 dB (ota), with 21 to 24 mV of offset and a gain that falls to 16 dB at the ends of the swing. The whole filter on transistors then gives a Q of 14.896 dB, 0.82 dB above its nominal 14.072 dB, and the model with the gain tables simulated at the same bias gives 14.841 dB, 0.055 dB below the transistors. The two black marks on the curve show this point. They lie above the flat-gain curve because the gain falls steeply away from vcm and the held output sits 24 mV from the integration-phase output.
 
 ### Noise
 
@@ -98,9 +172,38 @@ The whole filter was run with a sine at f0 giving 300 mVpp at out_bp (`make swin
 | ss, 1.08 V, 70 C | 1 kHz | 301.3 | +0.04 | -69.6 | -70.4 | -79.2 |
 | ss, 1.08 V, 70 C | 250 Hz | 295.9 | -0.12 | -60.2 | -61.0 | -69.2 |
 
-An earlier run of the same record on the schematic, before int_lp's third C3 and C4 unit (circuit of commit e4e8098), gave THD within 0.4 dB of these figures.
+The 250 Hz range is 10 to 13 dB more distorted than the 1 kHz range, mostly in the second harmonic. The cause has not been found.
 
-The 250 Hz range is 10 to 13 dB more distorted than the 1 kHz range, mostly in the second harmonic. The cause has not been found yet.
+The specification's THD row is judged on the model (model_thd), which takes the same record of the same samples from a sine at f0 rescaled to 300 mVpp. Its only nonlinearity is the OTA gain against the output level. It reads -109.2 dBc (1 kHz) and -112.0 dBc (250 Hz) at tt and at worst -91.8 dBc (slow, 1 kHz), 36 to 52 dB below the transistor record, and it puts the 250 Hz range slightly below the 1 kHz range where the transistors put it 13 dB above. The model and the transistors therefore do not agree on THD. The OTA's gain curve is not what limits the filter's distortion, and the row met on the model says nothing about the switch and capacitor nonlinearities that set the transistor figure. The model's THD rises by about 6 dB for each doubling of the amplitude, so its second harmonic dominates:
+
+![THD of the model against amplitude](plots/model_thd.png)
+
+## Real-number model
+
+`model/rieva_model.sv` models each integrator by charge conservation on its summing node and on the OTA's inverting input in each phase, which gives eqns. 1 and 2 of the reference for small signals. The OTA is a static characteristic, its input voltage being the offset minus the integral of 1/A(out) from vcm, where A(out) is read from a table of gain against output level. C2 and the range bank float in the hold phase, C4 holds the output, and clear empties C2 and the bank. out_bp and out_lp change at the clock edges, so out_bp is its settled value during p2 and its held value (with the offset) during p1.
+
+| parameter | meaning | source in CI |
+|---|---|---|
+| CIN, CD, CC1, C2A, BANK_A, C3A, C4A | capacitors of int_bp | the netlist under test (int_bp extracted) |
+| CC2, C2B, BANK_B, C3B, C4B | capacitors of int_lp | the schematic |
+| CP_SUM_A, CP_INM_A, CP_SUM_B, CP_INM_B | everything else on the summing node and on inm, with the OTA input capacitance | the netlist and an ac run of each OTA |
+| BP_GAIN_TABLE, LP_GAIN_TABLE | gain in dB against output level minus vcm, 17 levels from 0.45 to 0.85 V | the ota_dc servo circuit of each OTA |
+| BP_OFFSET, LP_OFFSET | input offset at vcm | the same circuit |
+| FINITE_GAIN_INSENSITIVE | 0 for plain integrators, for comparison only | |
+
+The model bench (`tools/model_bench.py`) simulates these blocks at the corner of the run, runs the model in Icarus and the whole filter on transistors with the same impulse, and fits both with the project's pole fit. The defaults in the model file are nominal values for use without CI. A chip-level simulation should take the parameters of a model bench run at its corner (the run folder holds them as `model/model_params.svh`).
+
+## Range-control logic
+
+| register | bits | reset | clocked on |
+|---|---|---|---|
+| reset synchroniser | 2 | 0 | rising edge, asynchronous clear from rst_n |
+| request synchroniser and last request | 3 | 0 | rising edge |
+| clear, clear counter and target range | 4 | clear 1, counter 3, target 0 | rising edge |
+| range_sel | 1 | 0 | falling edge, loaded while clear is high |
+| ready and settle counter | 11 | 0 | rising edge |
+
+range_sel is loaded on the falling edge so that it changes half a period after clear rises and never at the edge where clear falls. The flow script (`tools/ctrl_flow.py`) takes the logic through the stock OpenROAD flow for SG13G2, fills the block with the kit's filler scripts, runs the flow's DRC deck on the filled layout, and times the routed design with one Liberty corner at a time. rst_n and range_req are false paths into their first synchroniser stages.
 
 ## Drawn core
 
@@ -108,22 +211,22 @@ int_bp is drawn by `layout/int_bp.tcl` from the kit's device generators and meas
 
 ![drawn int_bp](plots/int_bp_layout.png)
 
-The core passes the kit's KLayout DRC with zero errors and matches its schematic in LVS. The project's own script measures LU.b (worst distance from N+ to a substrate tie 2.455 um against 20 um) and the wide-metal spacing rules, with zero violations (`signoff run signoff/int_bp.toml`, commit 3729ae3).
+The core passes the kit's KLayout DRC with zero errors and matches its schematic in LVS. The project's own script measures LU.b (worst distance from N+ to a substrate tie 2.455 um against 20 um) and the wide-metal spacing rules, with zero violations (`signoff run signoff/int_bp.toml`, ee30cac).
 
-## Impulse response
+## Impulse response and transfer function
 
-The plots show out_bp sampled at the end of p2 after a single 150 mV input sample, with the fitted pole pair. They are written by `make filter` from the whole filter at tt, with int_bp extracted, here from a fresh clone of commit 1f3bcfc with an empty HOME.
+The plots show out_bp sampled at the end of p2 after a single 150 mV input sample with the fitted pole pair, and the magnitude of the fitted transfer function. They are written by `make filter` from the whole filter at tt with int_bp extracted, here from a fresh clone of commit 9c97d27 with an empty HOME.
 
-![impulse response, 1 kHz range, tt](plots/impulse_1khz_tt.png)
+![impulse response and transfer, 1 kHz range, tt](plots/impulse_1khz_tt.png)
 
-![impulse response, 250 Hz range, tt](plots/impulse_250hz_tt.png)
+![impulse response and transfer, 250 Hz range, tt](plots/impulse_250hz_tt.png)
 
 ## Limitations
 
-- Only int_bp is drawn. The clock generator, bias, int_lp and the range banks are simulated from their schematics with estimated wire loads.
+- Only int_bp is drawn. The clock generator, bias, int_lp and the range banks are simulated from their schematics with estimated wire loads, and rieva_ctrl is routed as a separate block.
 - The input-referred noise is an estimate from kT/C and OTA .noise folded at the clock rate, because ngspice has no periodic noise analysis.
 - out_bp is valid only at the end of p2. During p1 it carries the OTA offset of int_bp, up to about 10 mV.
 - The settling steps starve the PMOS cascodes of both OTAs for a short time (down to 0.01 nA at the slow corner). The settling rows are met with that recovery included.
-- The 250 Hz range shows -60 dBc THD at 300 mVpp in the swing record, 10 to 13 dB worse than the 1 kHz range, and its cause is not yet known.
+- The 250 Hz range shows -60 dBc THD at 300 mVpp in the transistor swing record, 10 to 13 dB worse than the 1 kHz range, and its cause is not yet known. The model's THD, on which the specification's row is judged, models only the OTA gain curve and is far lower.
 - In the drawn core the C2 units surround the branch capacitors from above and from the sides only, so the two groups share a centroid across the array but not from top to bottom.
-- With no range-control logic yet, range_sel and clear must be driven as the benches drive them: range_sel changes only inside a clear pulse of at least four clock periods. After clear falls, out_bp rings by 0.6 to 1.1 mV (the fitted free response of the impulse runs), which falls by e^-4 within the 256 clock periods of the ready count in the 1 kHz range and within the 1024 of the 250 Hz range.
+- The hold slack of rieva_ctrl at the fast corner is small (about 0.1 ns beyond the 0.1 ns clock uncertainty), because the block has no clock skew to absorb and the flow repairs hold only to its margin.
