@@ -48,7 +48,7 @@ The figures below come from `.ci/run` on a fresh clone of commit ee30cac with an
 | bottom-plate delay (own row) | at least 5 ns | 11.9 ns | fast | met |
 | p2_out skew (own row) | at least -3 ns | +0.51 ns | fast | met |
 
-The run ended in SIGNOFF PASS for `signoff/rieva.toml` and for `signoff/int_bp.toml`, with 219 unit tests passed, and took 2692 s on 8 cores while other simulations shared the machine. The analog figures equal those of the earlier run on commit d42e438, as the circuit has not changed since. The THD row is judged on the model, and the transistor swing record in the datasheet is 36 to 52 dB worse than the model, so that row says nothing about the switch and capacitor nonlinearities of the real filter.
+The run ended in SIGNOFF PASS for `signoff/rieva.toml` and for `signoff/int_bp.toml`, with 219 unit tests passed, and took 2692 s on 8 cores while other simulations shared the machine. A second `.ci/run` on a fresh clone of commit cd20ac2, with nothing else running, gave the same verdicts and figures in 2348 s (39 min, 286 CPU minutes), which is above the 30-minute aim of CI. The 30 offset samples take about 149 CPU minutes of it, the six impulse runs 55 and the model bench's own transistor runs 39. The analog figures equal those of the earlier run on commit d42e438, as the circuit has not changed since. The THD row is judged on the model, and the transistor swing record in the datasheet is 36 to 52 dB worse than the model, so that row says nothing about the switch and capacitor nonlinearities of the real filter.
 
 The drawn core has its own configuration, `signoff/int_bp.toml`: zero DRC errors in the kit's KLayout deck, an LVS match of 80 devices and 20 ports, an area of 192.7 x 172.0 um, 676 fF of extracted wiring, int_bp settling alone in 6.38 to 7.22 us, the project's own kit-rule rows at zero (LU.b worst distance 2.455 um), and the planted dropped-tie fault caught.
 

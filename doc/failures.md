@@ -78,3 +78,6 @@ The first run of the stock flow on rieva_ctrl left 15 markers in the flow's own 
 | 5 | the original floorplan, decap cells restored among the filler cells, metal fill at 0.8 um | 0 |
 
 Activ fill cannot fit between the rows' well edges, so only the decap cells' own active area lifts the core above the 35% minimum (37.4% in the last run). The decap cells were left out at first because, placed after routing, they can break M1.b. The DRC now counts every marker, and none has appeared.
+
+## CI time above its aim
+With the model bench's own transistor runs and the model_thd runs added, `.ci/run` on a fresh clone of commit cd20ac2 took 2348 s (286 CPU minutes on 8 cores), against an aim of 30 minutes. Summed over their runs, the 30 offset samples took about 8900 s, the six impulse runs 3300 s, the model bench 2350 s, the settling runs 1200 s and model_thd 610 s. The benches now start longest first, so the short ones fill the cores at the end, and the model bench fits 120 cycles of a 3.4 ms record instead of the impulse bench's 200 cycles of 5.28 ms. The run still ends well within the 120-minute limit. The offset samples are the largest share, and a shorter offset record is the next step to try.
