@@ -125,25 +125,26 @@ def test_compile_error_prints_nothing(tmp_path):
     assert "iverilog failed" in stderr
 
 
-def test_crash_after_a_summary_prints_nothing(tmp_path):
-    # the fake simulator prints every summary line and then dies
+def run_with_fake_vvp(tmp_path, script):
+    """The bench run with vvp replaced by a shell script."""
     fake = tmp_path / "bin"
     fake.mkdir()
     vvp = fake / "vvp"
-    vvp.write_text("#!/bin/sh\nprintf 'failures = 0\\nchecks = 10\\nsamples = 10\\nunknowns = 0\\n'\nkill -SEGV $$\n")
+    vvp.write_text("#!/bin/sh\n" + script)
     vvp.chmod(0o755)
-    code, stdout, stderr = run(ROOT, tmp_path / "run", PATH=f"{fake}:{os.environ['PATH']}")
+    return run(ROOT, tmp_path / "run", PATH=f"{fake}:{os.environ['PATH']}")
+
+
+def test_crash_after_a_summary_prints_nothing(tmp_path):
+    # the fake simulator prints every summary line and then dies
+    code, stdout, stderr = run_with_fake_vvp(
+        tmp_path, "printf 'failures = 0\\nchecks = 10\\nsamples = 10\\nunknowns = 0\\n'\nkill -SEGV $$\n")
     assert code != 0 and stdout == ""
     assert "killed by signal" in stderr
 
 
 def test_summary_missing_after_a_clean_exit_prints_nothing(tmp_path):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    vvp = fake / "vvp"
-    vvp.write_text("#!/bin/sh\necho 'failures = 0'\nexit 0\n")
-    vvp.chmod(0o755)
-    code, stdout, stderr = run(ROOT, tmp_path / "run", PATH=f"{fake}:{os.environ['PATH']}")
+    code, stdout, stderr = run_with_fake_vvp(tmp_path, "echo 'failures = 0'\nexit 0\n")
     assert code != 0 and stdout == ""
     assert "no 'checks = N' line" in stderr
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Parameters of the real-number model from block simulations at one corner, and model runs."""
-import math
 import os
 import re
 import subprocess
@@ -55,9 +54,14 @@ def header_param(header_text, name):
 
 
 def run_ngspice(folder, deck_name, lines):
-    """Runs a deck and returns its standard output; notes on standard error stay out of the rows."""
+    """Writes a deck and runs it."""
     path = Path(folder) / deck_name
     path.write_text("\n".join(lines) + "\n")
+    return run_deck(folder, path)
+
+
+def run_deck(folder, path):
+    """Runs a deck and returns its standard output; notes on standard error stay out of the rows."""
     log, errors = path.with_suffix(".log"), path.with_suffix(".err")
     with open(log, "w") as out, open(errors, "w") as err:
         try:
@@ -185,8 +189,7 @@ def capacitor_parameters(netlist_text, header_text, range_sel):
 
 
 def amplifier_capacitance(folder, cells, header, netlist):
-    path = Path(noise_estimate.capacitance_deck(folder, cells, header, netlist))
-    text = run_ngspice(folder, path.name, path.read_text().splitlines())
+    text = run_deck(folder, Path(noise_estimate.capacitance_deck(folder, cells, header, netlist)))
     try:
         return noise_estimate.read_capacitance(text, cells)
     except noise_estimate.EstimateError as error:
