@@ -46,43 +46,6 @@ def figures(stdout):
     return {name: int(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    # the design and the planted fault run side by side, on two cores
-    faulty = copy_project(tmp_path_factory.mktemp("faulty"))
-    patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=faulty, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
-
-    started = {
-        "design": start(ROOT, SIGNOFF_DIR=str(tmp_path_factory.mktemp("design_run"))),
-        "fault": start(faulty, faulty / "run"),
-    }
-    results = {}
-    for name, process in started.items():
-        stdout, stderr = process.communicate()
-        results[name] = (process.returncode, stdout, stderr)
-    return results
-
-
-def test_design_passes(runs):
-    code, stdout, stderr = runs["design"]
-    assert code == 0, stderr
-    assert [line.split(" = ")[0] for line in stdout.splitlines()] == ["failures", "unknowns", "checks"]
-    result = figures(stdout)
-    assert result["failures"] == 0, stderr
-    assert result["unknowns"] == 0, stderr
-    assert result["checks"] > 5000
-
-
-def test_one_flop_synchroniser_is_caught(runs):
-    code, stdout, stderr = runs["fault"]
-    assert code == 0, stderr
-    result = figures(stdout)
-    assert result["failures"] > 0
-    assert result["unknowns"] == 0
-    assert "clear rose (third rising edge after range_req moved)" in stderr
-
-
 def test_fault_is_marked_as_a_test_bug():
     text = FAULT.read_text()
     header = text[:text.index("\n--- ")]

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -7,7 +5,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-import ctrl_bench  # noqa: E402
 import ctrl_netlist  # noqa: E402
 
 PORTS = {"sg13g2_dfrbpq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"], "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
@@ -86,30 +83,3 @@ def synthesis(tmp_path_factory):
 def test_committed_netlist_is_regenerated(synthesis):
     _, spice, _ = synthesis
     assert spice.read_text() == (ROOT / "spice" / "rieva_ctrl.spice").read_text()
-
-
-def run_gates(folder, top, sources):
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    image = folder / f"{top}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources),
-                    str(cells / "sg13g2_stdcell.v"), str(cells / "sg13g2_udp.v")],
-                   check=True, capture_output=True, text=True)
-    done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:]
-    return done.stdout
-
-
-def test_gate_netlist_passes_the_logic_bench(synthesis):
-    # the same self-checking bench as the RTL, around the real-number model, at zero delay
-    folder, _, verilog = synthesis
-    text = run_gates(folder, "ctrl_bench", [ROOT / "benches" / "ctrl_bench.sv", verilog, ROOT / "model" / "rieva_model.sv"])
-    figures = ctrl_bench.read_summary(text, ctrl_bench.SUMMARIES["ctrl_bench"])
-    assert figures["failures"] == 0
-    assert figures["checks"] > 9000
-
-
-def test_gate_netlist_passes_the_reset_test(synthesis):
-    folder, _, verilog = synthesis
-    text = run_gates(folder, "ctrl_reset_tb", [ROOT / "benches" / "ctrl_reset_tb.sv", verilog])
-    figures = ctrl_bench.read_summary(text, ctrl_bench.SUMMARIES["ctrl_reset_tb"])
-    assert figures["unknowns"] == 0

@@ -8,12 +8,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import ctrl_netlist  # noqa: E402
+
 LISTED = 20
+RTL = "rtl/rieva_ctrl.sv"
 
 SOURCES = {
-    "ctrl_bench": ["benches/ctrl_bench.sv", "rtl/rieva_ctrl.sv", "model/rieva_model.sv"],
-    "ctrl_reset_tb": ["benches/ctrl_reset_tb.sv", "rtl/rieva_ctrl.sv"],
+    "ctrl_bench": ["benches/ctrl_bench.sv", RTL, "model/rieva_model.sv"],
+    "ctrl_reset_tb": ["benches/ctrl_reset_tb.sv", RTL],
 }
+# the same benches on the synthesised netlist, with the kit's cell models at zero delay
+CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 
 # least value of each summary line, because a bench that made no check or took no sample has not run
 SUMMARIES = {
@@ -50,20 +56,38 @@ def tail(path, lines=LISTED):
     return "\n".join(path.read_text(errors="replace").splitlines()[-lines:])
 
 
-def run_bench(name, folder, max_cycles):
+def gate_sources(folder):
+    """rieva_ctrl synthesised to the kit's cells in the run folder, and the cells' models."""
+    netlist = folder / "rieva_ctrl_gates.v"
+    try:
+        kit = ctrl_netlist.kit_folder()
+        ctrl_netlist.synthesise(kit, netlist)
+    except ctrl_netlist.NetlistError as error:
+        raise BenchError(str(error))
+    models = [kit / "verilog" / name for name in CELL_MODELS]
+    for path in [netlist, *models]:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return {RTL: netlist}, models
+
+
+def run_bench(name, folder, max_cycles, label=None, replaced=None, extra=()):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found on PATH")
 
-    image = folder / f"{name}.vvp"
-    compile_log = folder / f"{name}.compile.log"
-    command = ["iverilog", "-g2012", "-s", name, "-o", str(image), *(str(ROOT / path) for path in SOURCES[name])]
+    label = label or name
+    replaced = replaced or {}
+    sources = [replaced.get(path, ROOT / path) for path in SOURCES[name]] + list(extra)
+    image = folder / f"{label}.vvp"
+    compile_log = folder / f"{label}.compile.log"
+    command = ["iverilog", "-g2012", "-s", name, "-o", str(image), *map(str, sources)]
     with open(compile_log, "w") as log:
         done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed with exit code {done.returncode}:\n{tail(compile_log)}")
 
-    run_log = folder / f"{name}.log"
+    run_log = folder / f"{label}.log"
     command = ["vvp", "-n", str(image)]
     if max_cycles is not None:
         command.append(f"+max_cycles={max_cycles}")
@@ -81,9 +105,9 @@ def run_bench(name, folder, max_cycles):
         raise BenchError(f"{error} in {run_log}")
     misses = [line for line in text.splitlines() if line.startswith(("FAIL", "UNKNOWN"))]
     for line in misses[:LISTED]:
-        print(f"{name}: {line}", file=sys.stderr)
+        print(f"{label}: {line}", file=sys.stderr)
     if len(misses) > LISTED:
-        print(f"{name}: {len(misses) - LISTED} more in {run_log}", file=sys.stderr)
+        print(f"{label}: {len(misses) - LISTED} more in {run_log}", file=sys.stderr)
     return figures
 
 
@@ -108,8 +132,17 @@ def main():
         except BenchError as error:
             print(f"{name}: {error}", file=sys.stderr)
             failed = True
+    if not failed:
+        try:
+            replaced, models = gate_sources(folder)
+            for name in SOURCES:
+                figures = run_bench(name, folder, arguments.max_cycles, f"{name}_gates", replaced, models)
+                results.update({f"gate_{key}": value for key, value in figures.items()})
+        except BenchError as error:
+            print(f"gates: {error}", file=sys.stderr)
+            failed = True
 
-    for name in ("failures", "unknowns", "checks"):
+    for name in ("failures", "unknowns", "checks", "gate_failures", "gate_unknowns", "gate_checks"):
         if name in results:
             print(f"{name} = {results[name]}")
     return 1 if failed else 0
