@@ -14,7 +14,7 @@ xband_a in_a a_fb out_a a_bp_c2l vcm a_p1 a_p1b a_p1d a_p1db a_p2 a_p2b a_p2d a_
 xband_bank_a a_bp_c2l out_a range_sel vdd 0 range_bank
 xlow_a out_a a_lp a_lp_c2l vcm a_p1 a_p1b a_p1d a_p1db a_p2 a_p2b a_p2d a_p2db clear a_vbp a_vbpc a_vbnc a_vbn vdd 0 int_lp
 xlow_bank_a a_lp_c2l a_lp range_sel vdd 0 range_bank
-xdrive_a hold_a a_fb a_fb_c2l vcm a_p1 a_p1b a_p1d a_p1db a_p2 a_p2b a_p2d a_p2db clear_drive a_vbp a_vbpc a_vbnc a_vbn vdd 0 int_lp
+xdrive_a hold_a a_fb a_fb_c2l vcm a_p1 a_p1b a_p1d a_p1db a_p2 a_p2b a_p2d a_p2db clear a_vbp a_vbpc a_vbnc a_vbn vdd 0 int_lp
 xdrive_bank_a a_fb_c2l a_fb range_sel vdd 0 range_bank
 cload_a out_a 0 0.5p
 cpad_a a_lp 0 0.1p
@@ -28,7 +28,7 @@ xband_d in_d d_fb out_d d_bp_c2l vcm d_p1 d_p1b d_p1d d_p1db d_p2 d_p2b d_p2d d_
 xband_bank_d d_bp_c2l out_d range_sel vdd 0 range_bank
 xlow_d out_d d_lp d_lp_c2l vcm d_p1 d_p1b d_p1d d_p1db d_p2 d_p2b d_p2d d_p2db clear d_vbp d_vbpc d_vbnc d_vbn vdd 0 int_lp
 xlow_bank_d d_lp_c2l d_lp range_sel vdd 0 range_bank
-xdrive_d hold_d d_fb d_fb_c2l vcm d_p1 d_p1b d_p1d d_p1db d_p2 d_p2b d_p2d d_p2db clear_drive d_vbp d_vbpc d_vbnc d_vbn vdd 0 int_lp
+xdrive_d hold_d d_fb d_fb_c2l vcm d_p1 d_p1b d_p1d d_p1db d_p2 d_p2b d_p2d d_p2db clear d_vbp d_vbpc d_vbnc d_vbn vdd 0 int_lp
 xdrive_bank_d d_fb_c2l d_fb range_sel vdd 0 range_bank
 cload_d out_d 0 0.5p
 cpad_d d_lp 0 0.1p
@@ -49,41 +49,49 @@ vrange range_source 0 {range_sel*vdd}
 rrange range_source range_sel 1k
 
 * clears
-* int_bp under test leaves clear one period before its stretched phase, so that the held
-* int_lp on Cc1 has moved it by one step only
-vclear clear_source 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+* Every integrator leaves clear as the first full p1 ends. int_bp under test leaves it as the
+* stretched p1 ends, one period before its stretched phase, so that the held int_lp on Cc1 has
+* moved it by one step only.
+vclear clear_source 0 pwl(0 {vdd} 24.99u {vdd} 25u 0)
 rclear clear_source clear 1k
-vclear_late clear_late_source 0 pwl(0 {vdd} 375u {vdd} 375.01u 0)
+vclear_late clear_late_source 0 pwl(0 {vdd} 99.99u {vdd} 100u 0)
 rclear_late clear_late_source clear_late 1k
 
-* clock with p1 stretched at 275 us and p2 at 412.5 us
+* clock with p1 stretched at 37.5 us and p2 at 125 us
 .include clock_settling.spice
 rclk clk_source clk 1k
 
 * held int_lp outputs
-* Each driving int_lp leaves clear early and integrates a constant input for exactly 12 samples
-* (the p2 ends from 50 to 375 us but for the two inside the stretched p1), which moves it by
-* 150 mV (C2 of 31.6 units, with the range bank 126.4, against Cc2 of 5 units). It then holds
-* that level with its input at vcm.
-.param hold_offset = {0.15 * 31.6 * (1 + 3 * range_sel) / (5 * 12)}
-vclear_drive clear_drive_source 0 pwl(0 {vdd} 25u {vdd} 25.01u 0)
-rclear_drive clear_drive_source clear_drive 1k
-vhold_down hold_down_source 0 pwl(0 {vcm} 30u {vcm} 30.01u {vcm-hold_offset} 380u {vcm-hold_offset} 380.01u {vcm})
-vhold_up hold_up_source 0 pwl(0 {vcm} 30u {vcm} 30.01u {vcm+hold_offset} 380u {vcm+hold_offset} 380.01u {vcm})
-rhold_a hold_down_source hold_a 10k
-rhold_d hold_up_source hold_d 10k
+* An ideal switch holds C2 of each driving int_lp (with its bank at range_sel 1) at 150 mV from
+* its output through the p2 after clear, and the int_lp carries that level to its output in the
+* stretched p1, in one period where integrating a constant input took 12. fpreset draws the
+* switch current off the output again, because the holding amplifier can't absorb that charge
+* (at range_sel 1 it drove the output into the junctions and pulled vcm below ground).
+.model preset_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12
+vpreset preset_on 0 pwl(0 0 25.1u 0 25.11u {vdd} 37.39u {vdd} 37.4u 0)
+bpreset_a preset_a 0 v=v(a_fb)+0.15
+vpreset_a preset_a preset_sense_a 0
+spreset_a a_fb_c2l preset_sense_a preset_on 0 preset_switch
+fpreset_a a_fb 0 vpreset_a 1
+bpreset_d preset_d 0 v=v(d_fb)-0.15
+vpreset_d preset_d preset_sense_d 0
+spreset_d d_fb_c2l preset_sense_d preset_on 0 preset_switch
+fpreset_d d_fb 0 vpreset_d 1
+vhold hold_source 0 {vcm}
+rhold_a hold_source hold_a 10k
+rhold_d hold_source hold_d 10k
 
 * steps of 150 mV, aligned so that the charges of the input and Cc1 branches add
-vin_up in_up_source 0 pwl(0 {vcm} 402u {vcm} 402.01u {vcm+0.15} 450u {vcm+0.15} 450.01u {vcm})
+vin_up in_up_source 0 pwl(0 {vcm} 112.52u {vcm} 112.53u {vcm+0.15})
 rin_a in_up_source in_a 10k
-vin_down in_down_source 0 pwl(0 {vcm} 402u {vcm} 402.01u {vcm-0.15} 450u {vcm-0.15} 450.01u {vcm})
+vin_down in_down_source 0 pwl(0 {vcm} 112.52u {vcm} 112.53u {vcm-0.15})
 rin_d in_down_source in_d 10k
 
 .control
 * start from empty capacitors, as the whole-filter settling bench does;
 * the run ends once the stretched p2 has closed, and the drawn core has no named devices to probe
 save v(out_a) v(a_p2) v(out_d) v(d_p2) v(a_fb) v(d_fb)
-tran 20n 480u 390u 0.1u uic
+tran 20n 188.5u 110u 2u uic
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(out_a) v(a_p2) v(out_d) v(d_p2) v(a_fb) v(d_fb)
