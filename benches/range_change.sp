@@ -48,10 +48,10 @@ cready ready 0 0.1p
 
 .control
 * start from empty capacitors, as in the other whole-filter decks
-save v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel) v(clear) v(range_req)
-tran 50n 5.86m 0 0.1u uic
+save v(out_bp) v(out_lp) v(p2_out) v(vin) v(vcm) v(range_sel) v(clear) v(range_req)
+tran 50n 3.36m 0 0.1u uic
 set wr_singlescale
 set wr_vecnames
-wrdata samples.txt v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel) v(clear) v(range_req)
+wrdata samples.txt v(out_bp) v(out_lp) v(p2_out) v(vin) v(vcm) v(range_sel) v(clear) v(range_req)
 .endc
 .end

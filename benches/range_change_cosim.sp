@@ -4,7 +4,7 @@ RIEVA range change from 1 kHz to 250 Hz by rieva_ctrl co-simulated from its RTL,
 .include ../spice/rieva.spice
 xdut vdd 0 vcm iref clk vin range_sel clear out_bp out_lp p2_out rieva
 
-* rieva_ctrl in Icarus Verilog, rieva_ctrl_cosim.vvp built in the run folder
+* rieva_ctrl in Icarus Verilog, built by make into build/ctrl
 ain [clk_ctrl rst_n range_req] [clk_logic rst_n_logic range_req_logic] ctrl_inputs
 actrl [clk_logic rst_n_logic range_req_logic] [range_sel_logic clear_logic ready_logic] ctrl_logic
 aout [range_sel_logic clear_logic ready_logic] [range_sel_source clear_source ready_source] ctrl_outputs
@@ -16,7 +16,7 @@ rready ready_source ready 1k
 * clk by about 1 ns as from a flop of the kit. Part of that is adc_bridge, which sees a crossing only at
 * the next accepted time point.
 .model ctrl_inputs adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["rieva_ctrl_cosim.vvp"] delay=0.4n
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/rieva_ctrl_cosim.vvp"] delay=0.4n
 .model ctrl_outputs dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n
 
 * supply, reference and virtual ground
@@ -53,15 +53,18 @@ cpad out_lp 0 0.1p
 cready ready 0 0.1p
 
 .control
-* XSPICE lowers trtol from 7 to 1 for the whole circuit once it holds an A device. It is set back
-* to 7, so that the filter takes the same time steps as in the decks without the bridges.
-set xtrtol=7
+* XSPICE lowers trtol to 1 for the whole circuit once it holds an A device. It is set back to the
+* trtol of the project's options.
+set xtrtol=14
 
 * start from empty capacitors, as in the other whole-filter decks
-save v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel) v(clear) v(range_req)
-tran 50n 5.86m 0 0.1u uic
+* The step limit stays at 0.1 us, unlike the other whole-filter decks. With 2 us out_bp carried about
+* 1 uV of step error, and the pole fit of the 1 mV response at 250 Hz then moved by up to 0.5 dB in Q
+* with the number of cycles fitted.
+save v(out_bp) v(out_lp) v(p2_out) v(vin) v(vcm) v(range_sel) v(clear) v(range_req)
+tran 50n 3.36m 0 0.1u uic
 set wr_singlescale
 set wr_vecnames
-wrdata samples.txt v(out_bp) v(p2_out) v(vin) v(vcm) v(range_sel) v(clear) v(range_req)
+wrdata samples.txt v(out_bp) v(out_lp) v(p2_out) v(vin) v(vcm) v(range_sel) v(clear) v(range_req)
 .endc
 .end

@@ -7,7 +7,10 @@ import numpy as np
 import sampled_fit
 from sampled_fit import FitError
 
-COLUMNS = sampled_fit.COLUMNS + ["v(clear)", "v(range_req)"]
+COLUMNS = sampled_fit.COLUMNS + ["v(clear)", "v(range_req)", "v(out_lp)"]
+
+# cycles of the pole fit after the pulse
+FIT_CYCLES = 100
 
 
 def logic_level(columns):
@@ -60,19 +63,21 @@ def range_change(columns):
     return {"request": request, "clear_rise": clear_rise, "clear_fall": clear_fall, "move": move}
 
 
-def figures_of(columns):
+def figures_of(columns, count=FIT_CYCLES):
     times = range_change(columns)
 
     # pole fit on the record after clear; the tone before the request would read as input samples
     after = columns["time"] >= times["clear_fall"]
     cycles = sampled_fit.sample_cycles({name: values[after] for name, values in columns.items()})
-    figures, _ = sampled_fit.impulse(cycles)
+    figures, _ = sampled_fit.impulse(cycles, count)
     fs = cycles["fs"]
 
+    # both outputs at the end of the last p2 under clear
     end = times["clear_fall"] - sampled_fit.LEAD
-    residual = np.interp(end, columns["time"], columns["v(out_bp)"]) - np.interp(end, columns["time"], columns["v(vcm)"])
+    vcm = np.interp(end, columns["time"], columns["v(vcm)"])
     figures.update({
-        "clear_residual_mv": 1e3 * residual,
+        "clear_residual_bp_mv": 1e3 * (np.interp(end, columns["time"], columns["v(out_bp)"]) - vcm),
+        "clear_residual_lp_mv": 1e3 * (np.interp(end, columns["time"], columns["v(out_lp)"]) - vcm),
         "clear_periods": (times["clear_fall"] - times["clear_rise"]) * fs,
         "request_to_range_periods": (times["move"] - times["request"]) * fs,
     })
