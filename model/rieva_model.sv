@@ -24,6 +24,10 @@ module rieva_model #(
   parameter string BP_GAIN_TABLE = "-0.2 71.42 -0.1 71.57 0.0 71.66 0.1 71.10 0.2 68.85",
   parameter string LP_GAIN_TABLE = "-0.2 72.28 -0.1 72.43 0.0 72.41 0.1 71.77 0.2 69.37",
 
+  // charge that int_lp's switches add to that of Cc2 each cycle: pairs of out_bp against vcm (V)
+  // and charge (fC), read and held as the gain tables
+  parameter string LP_CHARGE_TABLE = "-0.2 0.0 0.2 0.0",
+
   // input offset of each amplifier
   parameter real BP_OFFSET = 0.0,
   parameter real LP_OFFSET = 0.0,
@@ -46,7 +50,9 @@ module rieva_model #(
 
   localparam int BP = 0;
   localparam int LP = 1;
+  localparam int CHARGE = 2;
   localparam int NEWTON_STEPS = 30;
+  localparam real NEWTON_TOLERANCE = 1.0e-13;
   localparam int SIMPSON_STEPS = 8;
 
   // state against vcm: outputs, charge at the floating plate of C2, and the inverting input
@@ -60,9 +66,9 @@ module rieva_model #(
 
   localparam int TABLE_SIZE = 64;
 
-  real table_x[2][TABLE_SIZE];
-  real table_db[2][TABLE_SIZE];
-  int table_points[2];
+  real table_x[3][TABLE_SIZE];
+  real table_y[3][TABLE_SIZE];
+  int table_points[3];
   bit tables_read = 1'b0;
 
   task automatic read_table(input int side, input string text);
@@ -80,13 +86,13 @@ module rieva_model #(
       end
     end
     if (count < 4 || count % 2 || count == 2 * TABLE_SIZE)
-      $fatal(1, "rieva_model: a gain table needs 2 to %0d pairs, %0d numbers given", TABLE_SIZE - 1, count);
+      $fatal(1, "rieva_model: a table needs 2 to %0d pairs, %0d numbers given", TABLE_SIZE - 1, count);
     table_points[side] = count / 2;
     for (int k = 0; k < count / 2; k++) begin
       table_x[side][k] = values[2 * k];
-      table_db[side][k] = values[2 * k + 1];
+      table_y[side][k] = values[2 * k + 1];
       if (k > 0 && table_x[side][k] <= table_x[side][k - 1])
-        $fatal(1, "rieva_model: the levels of a gain table must rise");
+        $fatal(1, "rieva_model: the levels of a table must rise");
     end
   endtask
 
@@ -94,28 +100,29 @@ module rieva_model #(
     if (!tables_read) begin
       read_table(BP, BP_GAIN_TABLE);
       read_table(LP, LP_GAIN_TABLE);
+      read_table(CHARGE, LP_CHARGE_TABLE);
       tables_read = 1'b1;
     end
   endtask
 
   initial read_tables();
 
-  function automatic real gain_db(input int side, input real x);
+  function automatic real table_value(input int side, input real x);
     int last;
     real weight;
     last = table_points[side] - 1;
-    if (x <= table_x[side][0]) return table_db[side][0];
-    if (x >= table_x[side][last]) return table_db[side][last];
+    if (x <= table_x[side][0]) return table_y[side][0];
+    if (x >= table_x[side][last]) return table_y[side][last];
     for (int k = 1; k <= last; k++)
       if (x <= table_x[side][k]) begin
         weight = (x - table_x[side][k - 1]) / (table_x[side][k] - table_x[side][k - 1]);
-        return table_db[side][k - 1] + weight * (table_db[side][k] - table_db[side][k - 1]);
+        return table_y[side][k - 1] + weight * (table_y[side][k] - table_y[side][k - 1]);
       end
-    return table_db[side][last];
+    return table_y[side][last];
   endfunction
 
   function automatic real gain(input int side, input real x);
-    return 10.0 ** (gain_db(side, x) / 20.0);
+    return 10.0 ** (table_value(side, x) / 20.0);
   endfunction
 
   // inverting input against vcm that holds the output at x: offset - integral of dx / A(x)
@@ -139,7 +146,7 @@ module rieva_model #(
   // (C3 + Cp + C4) v2' - C4 x' = (C3 + Cp) v2 - C4 x, with v2' = ota_input(x').
   // The plain integrator keeps C2 in feedback instead: C2 (v2' - x') + Cp v2' = q + Cp v2.
   function automatic real hold(input int side, input real x, input real held, input real q);
-    real c3, c4, cp, c2, rhs, f, slope, x_new, v2;
+    real c3, c4, cp, c2, rhs, f, slope, step, x_new, v2;
     c3 = side == BP ? C3A : C3B;
     c4 = side == BP ? C4A : C4B;
     cp = side == BP ? CP_INM_A : CP_INM_B;
@@ -151,7 +158,9 @@ module rieva_model #(
         v2 = ota_input(side, x_new);
         f = (c3 + cp + c4) * v2 - c4 * x_new - rhs;
         slope = -(c3 + cp + c4) / gain(side, x_new) - c4;
-        x_new -= f / slope;
+        step = f / slope;
+        x_new -= step;
+        if ((step < 0.0 ? -step : step) < NEWTON_TOLERANCE) break;
       end
     end else begin
       cp += side == BP ? CP_SUM_A : CP_SUM_B;
@@ -160,7 +169,9 @@ module rieva_model #(
         v2 = ota_input(side, x_new);
         f = c2 * (v2 - x_new) + cp * v2 - rhs;
         slope = -(c2 + cp) / gain(side, x_new) - c2;
-        x_new -= f / slope;
+        step = f / slope;
+        x_new -= step;
+        if ((step < 0.0 ? -step : step) < NEWTON_TOLERANCE) break;
       end
     end
     return clip(x_new);
@@ -177,7 +188,7 @@ module rieva_model #(
   // where rhs is the charge brought in by the branches.
   task automatic integrate(input int side, input real held, input real q, input real rhs,
                            output real x, output real q_new, output real v2_end);
-    real c2, c3, cp, cp_sum, branch, feedback, f, slope, v1, v2, factor;
+    real c2, c3, cp, cp_sum, branch, feedback, f, slope, step, v1, v2, factor;
     c2 = capacitance_c2(side);
     c3 = side == BP ? C3A : C3B;
     cp = side == BP ? CP_INM_A : CP_INM_B;
@@ -197,7 +208,9 @@ module rieva_model #(
         f = (c2 + branch + cp + cp_sum) * v1 - (c2 + feedback) * x - rhs - (q + (cp + cp_sum) * held);
         slope = -(c2 + branch + cp + cp_sum) / gain(side, x) - (c2 + feedback);
       end
-      x -= f / slope;
+      step = f / slope;
+      x -= step;
+      if ((step < 0.0 ? -step : step) < NEWTON_TOLERANCE) break;
     end
     x = clip(x);
     v2_end = ota_input(side, x);
@@ -215,7 +228,8 @@ module rieva_model #(
       reset_state();
     end else begin
       sampled_bp = x_bp;
-      integrate(LP, held_lp, q_lp, -CC2 * sampled_bp, x_lp, q_lp, v2_end);
+      integrate(LP, held_lp, q_lp, -CC2 * sampled_bp - 1.0e-15 * table_value(CHARGE, sampled_bp),
+                x_lp, q_lp, v2_end);
       if (!FINITE_GAIN_INSENSITIVE) held_lp = v2_end;
       x_bp = hold(BP, x_bp, held_bp, q_bp);
       held_bp = ota_input(BP, x_bp);

@@ -87,11 +87,36 @@ def test_gain_that_falls_with_level_distorts_the_output(tmp_path):
     assert results[1] > results[0] + 20
 
 
+def test_constant_switch_charge_moves_out_bp_to_its_balance(tmp_path):
+    # int_lp takes in nothing on average once Cc2's charge cancels the switch charge: x_bp = -Q / CC2
+    parameters = dict(IDEAL, BP_GAIN_TABLE=FLAT.format(gain=200), LP_GAIN_TABLE=FLAT.format(gain=200),
+                      LP_CHARGE_TABLE="-0.3 -0.85 0.3 -0.85")
+    samples = model_params.run_model(tmp_path, "run", parameters, {"stimulus": "none", "cycles": 900, "range_sel": 0})
+    out = sampled_fit.sample_cycles(sampled_fit.read_samples(samples))["out"][-40:] - 0.65
+    assert np.mean(out) == pytest.approx(0.85e-15 / IDEAL["CC2"], rel=0.01)
+
+
+def test_switch_charge_in_proportion_to_out_bp_acts_as_a_larger_cc2(tmp_path):
+    # 1% more charge per volt than Cc2 raises f0 by the square root of 1.01
+    charge = 1e15 * 0.01 * IDEAL["CC2"] * 0.3
+    plain = dict(IDEAL, BP_GAIN_TABLE=FLAT.format(gain=200), LP_GAIN_TABLE=FLAT.format(gain=200))
+    larger = dict(plain, LP_CHARGE_TABLE=f"-0.3 {-charge:.6f} 0.3 {charge:.6f}")
+    ratio = model_figures(tmp_path, larger)["f0_hz"] / model_figures(tmp_path, plain)["f0_hz"]
+    assert ratio == pytest.approx(np.sqrt(1.01), rel=2e-4)
+
+
 @pytest.mark.parametrize("table", ["0.1 70", "0.1 70 0.0 60", "0.1 70 0.2"])
 def test_bad_gain_table_stops_the_model(tmp_path, table):
     parameters = dict(IDEAL, BP_GAIN_TABLE=table)
     with pytest.raises(model_params.ModelError):
         model_params.run_model(tmp_path, "run", parameters, {"stimulus": "impulse", "cycles": 20})
+
+
+@pytest.mark.parametrize("table", ["0.1 -0.8", "0.1 -0.8 -0.1 -0.8"])
+def test_bad_charge_table_stops_the_model(tmp_path, table):
+    with pytest.raises(model_params.ModelError):
+        model_params.run_model(tmp_path, "run", dict(IDEAL, LP_CHARGE_TABLE=table),
+                               {"stimulus": "impulse", "cycles": 20})
 
 
 def test_run_length_is_bounded(tmp_path):
@@ -114,8 +139,33 @@ def test_transistor_deck_takes_the_cells_under_test_from_the_netlist(tmp_path):
     cells = (tmp_path / "filter_cells.spice").read_text().lower()
     assert ".subckt int_lp " in cells and ".subckt rieva " in cells
     assert ".subckt int_bp " not in cells and ".subckt ota " not in cells
-    assert [line for line in deck if line.startswith("tran")] == ["tran 50n 3.4m 0 0.1u uic"]
     assert not any("rieva.spice" in line or "filter_fixture" in line for line in deck)
+
+
+IMPULSE_STEP_LIMIT = (ROOT / "benches" / "impulse.sp").read_text().split("\ntran ")[1].split()[3]
+
+
+@pytest.mark.parametrize("range_sel, stop, step_limit, cycles",
+                         [(0, "1.3125m", IMPULSE_STEP_LIMIT, 40), (1, "3.3125m", "0.1u", 120)])
+def test_transistor_record_covers_the_fitted_cycles_of_its_range(tmp_path, range_sel, stop, step_limit, cycles):
+    deck = model_bench.transistor_deck(str(tmp_path), "/h.spice", "/n.spice", "", range_sel=range_sel)
+    runs = [line.split() for line in deck if line.startswith("tran")]
+    assert len(runs) == 1 and runs[0][2] == stop and runs[0][4] == step_limit
+    assert model_bench.FIT_CYCLES[range_sel] == cycles
+
+    # the pulse is sampled in cycle 10, so the record must reach cycle 10 + fitted + 1
+    assert model_bench.record_stop(range_sel) >= (10 + cycles + 1.5) * 25e-6
+
+
+def test_impulse_bench_without_a_step_limit_fails(tmp_path, monkeypatch):
+    original = model_params.bench_lines
+
+    def lines(name, dropped):
+        kept = original(name, dropped)
+        return [" ".join(line.split()[:3]) if line.startswith("tran") else line for line in kept]
+    monkeypatch.setattr(model_params, "bench_lines", lines)
+    with pytest.raises(model_params.ModelError, match="no step limit"):
+        model_bench.transistor_deck(str(tmp_path), "/h.spice", "/n.spice", "", range_sel=1)
 
 
 def test_bench_without_its_environment_fails():

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+import lp_switch_charge  # noqa: E402
 import model_params  # noqa: E402
 import model_thd  # noqa: E402
 from coherent_dft import RecordError, tone  # noqa: E402
@@ -126,28 +127,62 @@ def test_missing_netlist_fails(tmp_path):
     assert "cannot read" in result.stderr
 
 
-def corner(tmp_path, monkeypatch, model):
+CHARGE = [(-0.15, -0.82e-15, 1e-18), (0.0, -0.846e-15, 0.0), (0.15, -0.793e-15, 2e-18)]
+
+
+def corner(tmp_path, monkeypatch, model, name="tt", range_sel=0):
     curve = {"gain_at_vcm_db": 71.7, "swing_gain_db": 70.4}
-    monkeypatch.setattr(model_params, "corner_environment", lambda: (str(tmp_path), "", "", "", "", 0))
+    monkeypatch.setenv("SIGNOFF_CORNER", name)
+    monkeypatch.setattr(model_params, "corner_environment",
+                        lambda: (str(tmp_path), "", "", ".param vcm=0.65\n", "", range_sel))
     monkeypatch.setattr(model_params, "block_parameters",
                         lambda *arguments: ({"C2A": 11e-12}, {"bp": curve, "lp": curve}, {}))
+    monkeypatch.setattr(lp_switch_charge, "switch_charge", lambda *arguments: CHARGE)
     monkeypatch.setattr(model_params, "run_model", model)
 
 
 def test_bench_prints_figures_and_parameters(tmp_path, monkeypatch, capsys):
     corner(tmp_path, monkeypatch, fake_model(harmonics=[(2, 1e-3)]))
-    assert model_thd.main() == 0
+    assert model_thd.main(["--switch-charge"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["thd_dbc"]) == pytest.approx(-60, abs=1e-3)
     assert float(printed["model_bp_ota_gain_db"]) == pytest.approx(71.7)
+    assert float(printed["lp_charge_p150mv_fc"]) == pytest.approx(-0.793)
+    assert float(printed["lp_charge_m150mv_fc"]) == pytest.approx(-0.82)
+    assert float(printed["lp_charge_spread_fc"]) == pytest.approx(0.002)
+    assert float(printed["transistor_record_thd_dbc"]) == pytest.approx(-86.4)
+    assert float(printed["thd_minus_record_db"]) == pytest.approx(-60 + 86.4, abs=1e-3)
+    assert printed["switch_charge"] == "1"
     record = json.loads((tmp_path / "model_params.json").read_text())
-    assert record["parameters"] == {"C2A": 11e-12}
+    table = "-0.15000 -0.82000 0.00000 -0.84600 0.15000 -0.79300"
+    assert record["parameters"] == {"C2A": 11e-12, "LP_CHARGE_TABLE": table}
     assert record["figures"]["thd_dbc"] == pytest.approx(-60, abs=1e-3)
+
+
+def test_switch_charge_stays_at_zero_unless_asked(tmp_path, monkeypatch, capsys):
+    corner(tmp_path, monkeypatch, fake_model(harmonics=[(2, 1e-3)]))
+    monkeypatch.setattr(lp_switch_charge, "switch_charge", lambda *arguments: pytest.fail("block simulation run"))
+    assert model_thd.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["switch_charge"] == "0"
+    assert "lp_charge_p150mv_fc" not in printed
+    record = json.loads((tmp_path / "model_params.json").read_text())
+    assert "LP_CHARGE_TABLE" not in record["parameters"]
+
+
+@pytest.mark.parametrize("name, range_sel, printed", [("tt", 1, True), ("slow", 0, False), ("fast", 1, False)])
+def test_transistor_record_is_printed_at_its_own_corner_only(tmp_path, monkeypatch, capsys, name, range_sel, printed):
+    corner(tmp_path, monkeypatch, fake_model(harmonics=[(2, 1e-3)]), name, range_sel)
+    assert model_thd.main(["--switch-charge"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert ("transistor_record_thd_dbc" in figures) == printed
+    if printed:
+        assert float(figures["transistor_record_thd_dbc"]) == pytest.approx(-86.8)
 
 
 def test_failed_run_prints_no_thd(tmp_path, monkeypatch, capsys):
     (tmp_path / "model_params.json").write_text("{}\n")
     corner(tmp_path, monkeypatch, fake_model(growth=0.01))
-    assert model_thd.main() != 0
+    assert model_thd.main([]) != 0
     assert "thd_dbc" not in capsys.readouterr().out
     assert not (tmp_path / "model_params.json").exists()

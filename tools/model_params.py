@@ -2,6 +2,7 @@
 """Parameters of the real-number model from block simulations at one corner, and model runs."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,13 +14,18 @@ import noise_estimate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "rieva_model.sv"
-TESTBENCH = ROOT / "benches" / "model_tb.sv"
+BENCHES = ROOT / "benches"
+TESTBENCH = BENCHES / "model_tb.sv"
 
 # output levels of the gain table, and the 300 mVpp swing
 LEVELS = [round(0.45 + 0.025 * k, 3) for k in range(17)]
 SWING = (0.50, 0.80)
 IREF = 100e-9
 MODEL_CYCLES_LIMIT = 20000
+
+# CPU seconds of each ngspice run of this process, by deck
+CPU_SECONDS = {}
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.IGNORECASE | re.DOTALL)
 
 
 class ModelError(Exception):
@@ -63,11 +69,15 @@ def run_ngspice(folder, deck_name, lines):
 def run_deck(folder, path):
     """Runs a deck and returns its standard output; notes on standard error stay out of the rows."""
     log, errors = path.with_suffix(".log"), path.with_suffix(".err")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out, open(errors, "w") as err:
         try:
             result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=err)
         except OSError as error:
             raise ModelError(f"cannot run ngspice: {error.strerror}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    CPU_SECONDS[path.name] = CPU_SECONDS.get(path.name, 0.0) + used
     text, notes = log.read_text(), errors.read_text()
     if result.returncode != 0:
         raise ModelError(f"ngspice failed on {path} (exit {result.returncode}, see {log})")
@@ -75,6 +85,33 @@ def run_deck(folder, path):
         if re.search(r"^\s*error|aborted|singular|timestep too small", body, re.IGNORECASE | re.MULTILINE):
             raise ModelError(f"ngspice reported an error on {path} (see {log} and {errors})")
     return text
+
+
+# decks built from the benches and spice/
+
+def project_cells(netlist_text):
+    """Every subcircuit of spice/ that the netlist under test does not define."""
+    given = set(noise_estimate.read_subcircuits(netlist_text, "netlist"))
+    blocks = []
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        for match in SUBCIRCUIT.finditer(path.read_text()):
+            if match.group(1).lower() not in given:
+                blocks.append(match.group(0).rstrip())
+    return "\n".join(blocks) + "\n"
+
+
+def bench_lines(name, dropped):
+    lines = (BENCHES / name).read_text().splitlines()
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".include"] and words[1] in dropped:
+            continue
+        if words[:1] == [".include"]:
+            line = f".include {(BENCHES / words[1]).resolve()}"
+        kept.append(line)
+    return kept
+
 
 
 # amplifier gain against output level, in the servo circuit of the ota_dc bench

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """THD of out_bp from the real-number model at 300 mVpp and f0, at one corner and range."""
+import argparse
 import json
 import math
 import os
@@ -8,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import coherent_dft  # noqa: E402
+import lp_switch_charge  # noqa: E402
 import model_params  # noqa: E402
 import sampled_fit  # noqa: E402
 import swing  # noqa: E402
@@ -22,9 +24,14 @@ AMPLITUDE_TOLERANCE_PCT = 1.0
 
 # Sixteen time constants of the pole pair (Q / pi f0, 64 cycles at 1 kHz and 255 at 250 Hz)
 # leave 1e-7 of the start-up transient, which leaks below -160 dBc into the harmonic bins. The
-# model's own harmonics lie between -90 and -115 dBc at 300 mVpp and fall with the amplitude.
+# model's own harmonics lie between -85 and -115 dBc at 300 mVpp and fall with the amplitude.
 TIME_CONSTANTS = 16
 SETTLE_MAX_PCT = 0.001
+
+# The transistor record at tt, 300 mVpp and f0: make swing on the circuit of commit 31fa10a, with
+# int_bp from its schematic, fitted with the start-up of the pole pair (build/swing, tt).
+TRANSISTOR_RECORD_THD_DBC = {0: -86.4, 1: -86.8}
+RECORD_CORNER = "tt"
 
 
 def run_cycles(range_sel):
@@ -116,7 +123,13 @@ def write_record(path, parameters, curves, range_sel, figures):
         raise ModelError(f"cannot write {path}: {error.strerror}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="THD of the real-number model at 300 mVpp and f0")
+    parser.add_argument("--switch-charge", action="store_true",
+                        help="take int_lp's switch charge from its block simulation (make model_charge); "
+                             "without it the charge table stays at zero")
+    arguments = parser.parse_args(argv)
+    charge = None
     try:
         folder, header, netlist, header_text, netlist_text, range_sel = model_params.corner_environment()
         record = Path(folder) / "model_params.json"
@@ -124,6 +137,10 @@ def main():
             record.unlink()
         parameters, curves, sources = model_params.block_parameters(
             folder, header, netlist, header_text, netlist_text, range_sel)
+        if arguments.switch_charge:
+            charge = lp_switch_charge.switch_charge(folder, header, netlist, netlist_text, parameters,
+                                                    model_params.header_param(header_text, "vcm"), range_sel)
+            parameters["LP_CHARGE_TABLE"] = lp_switch_charge.table_text(charge)
         figures = thd(folder, parameters, range_sel)
         write_record(record, parameters, curves, range_sel, figures)
     except ModelError as error:
@@ -136,6 +153,14 @@ def main():
     for side in ("bp", "lp"):
         print(f"model_{side}_ota_gain_db = {curves[side]['gain_at_vcm_db']:.5g}")
         print(f"model_{side}_ota_gain_swing_db = {curves[side]['swing_gain_db']:.5g}")
+    print(f"switch_charge = {int(charge is not None)}")
+    if charge is not None:
+        lp_switch_charge.print_table(charge)
+    if os.environ.get("SIGNOFF_CORNER") == RECORD_CORNER:
+        record_thd = TRANSISTOR_RECORD_THD_DBC[range_sel]
+        print(f"transistor_record_thd_dbc = {record_thd:.4g}")
+        print(f"thd_minus_record_db = {figures['thd_dbc'] - record_thd:.4g}")
+    print(f"block_cpu_s = {sum(model_params.CPU_SECONDS.values()):.1f}")
     return 0
 
 
