@@ -5,7 +5,7 @@ BENCHES := impulse offset supply settling stability ota_dc noise_estimate clockg
 	ctrl_bench ctrl_flow range_change_cosim
 FILTER_RUNS := build/filter/spec/impulse
 
-.PHONY: all filter test unit signoff $(BENCHES) crossings swing range_change_gates gain_check model_plots clean
+.PHONY: all filter test unit signoff $(BENCHES) crossings swing range_change_gates gain_check model_plots model_charge clean
 
 all: filter
 
@@ -48,6 +48,10 @@ model_plots: gain_check
 	$(SIM) model_thd --corner tt --at range_sel=0,1 --out build/model_plots
 	python3 tools/model_plots.py build/model_plots --check build/gain_check
 
+# the model's THD with int_lp's switch charge from its block simulation, at tt
+model_charge:
+	signoff sim signoff/crossings.toml model_charge --corner tt --at range_sel=0,1 -j 2 --out build/model_charge
+
 # one point of the model's Q against amplifier gain, on transistors with the bias raised
 gain_check:
 	signoff sim signoff/crossings.toml model_low_gain --corner tt --at range_sel=0 -j 1 --out build/gain_check
@@ -65,6 +69,12 @@ build/layout/int_bp.gds: layout/int_bp.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int_bp.tcl </dev/null
 	test -s $@
-signoff filter crossings swing range_change_gates gain_check model_plots $(BENCHES): layout
+signoff filter crossings swing range_change_gates gain_check model_plots model_charge $(BENCHES): layout
+
+# rieva_ctrl for d_cosim in range_change_cosim
+build/ctrl/rieva_ctrl_cosim.vvp: benches/rieva_ctrl_cosim.sv rtl/rieva_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s rieva_ctrl_cosim -o $@ $^
+signoff range_change_cosim: build/ctrl/rieva_ctrl_cosim.vvp
 int_bp: layout
 	signoff run signoff/int_bp.toml -j 2

@@ -9,7 +9,7 @@ vvin vin_source 0 pulse({vcm} {vcm+pulse_height} 255u 10n 10n 15u 1)
 * start from empty capacitors: the operating point of the floating plates is undefined, and the
 * transient fallback left states that stalled ngspice at later clock edges
 save i(vsupply)
-tran 50n 1m 0 0.1u uic
+tran 50n 1m 0 2u uic
 meas tran idd_mean avg i(vsupply) from=0.5m to=1m
 let idd_ua = -idd_mean*1e6
 echo "idd_ua = $&idd_ua"
