@@ -74,7 +74,9 @@ write("clock_filter.spice", "40 kHz, high for p1, 10 ns edges, 50 ms, marks thro
 # settling: the periods start at 12.5 us, so that the bias is up before the first full p1 and the
 # integrators hold the right level in the p2 after it. p1 is held high from 37.5 to 100 us and p2
 # low from 125 to 187.5 us, with marks from 2 to 12 us into each, where the settling and recovery
-# times are read.
+# times are read. Marks through the first 25 us keep the start-up steps short, because at ss,
+# 1.32 V, 0 C the start stopped with 'timestep too small' at 5.6 us.
 write("clock_settling.spice", "40 kHz from 12.5 us with two stretched phases, 200 us, past the end of the settling runs",
       pwl("vclk", "clk_source", 200_000, held=((45_000, 95_000), (130_000, 185_000)),
-          marked=((39_500, 49_500), (127_000, 137_000)), delay_ns=HIGH_NS))
+          marked=((EDGE_NS, 1_000), (1_000 + EDGE_NS, HIGH_NS), (HIGH_NS + EDGE_NS, PERIOD_NS),
+                  (39_500, 49_500), (127_000, 137_000)), delay_ns=HIGH_NS))

@@ -1,9 +1,9 @@
 RIEVA impulse response of the whole filter
 .param pulse_height=0.15
 
-* Steps of up to 2 us move Q, f0 and the centre gain of the 1 kHz range by at most 0.004 dB, 0.01%
+* Steps of up to 2 us move Q, f0 and the centre gain of the 1 kHz range by at most 0.007 dB, 0.005%
 * and 0.005 dB against 0.1 us. The 250 Hz range keeps 0.1 us: its coefficients are four times
-* smaller, and 2 us steps moved its gain by 0.16 dB and its Q by 0.1 dB at the slow corner.
+* smaller, and 2 us steps moved its Q by 0.17 dB and its gain by 0.16 dB at the slow corner.
 .csparam step_limit = {range_sel > 0.5 ? 0.1u : 2u}
 .include filter_fixture.spice
 

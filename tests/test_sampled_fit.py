@@ -237,9 +237,9 @@ def test_settled_offset_fits_dc_alone(tmp_path, capsys):
 
 
 def test_offset_too_few_cycles(tmp_path, capsys):
-    code, figures, error = run(tmp_path, "offset", offset_case(cycles=18), capsys)
+    code, figures, error = run(tmp_path, "offset", offset_case(cycles=14), capsys)
     assert code != 0 and not figures
-    assert "20 needed" in error
+    assert "16 needed" in error
 
 
 @pytest.mark.parametrize("order", ["before", "after"])
