@@ -231,11 +231,13 @@ that covers the whole run. The status column says what is true today.
        a -80 dBc harmonic under a 1.7% transient
      - Repaired in the bench and the measurement. The transistors read -86.4
        dBc (1 kHz) and -86.8 dBc (250 Hz) at tt, 300 mVpp, so the ranges
-       agree. The model reads 22 to 25 dB lower. Runs with ideal switches
-       traced most of the difference to the channel charge of int_lp's
-       summing-node reset switch, which the model does not include yet, so
-       this part stays open. A first model term, run at tt only, closed
-       13 to 17 dB of the gap (see the failure notes).
+       agree. Runs with ideal switches traced most of the model's 22 to 25 dB
+       gap to the channel charge of int_lp's summing-node reset switch. The
+       model now carries that charge as a table from a block simulation
+       (``make model_charge``, commit 2a73246) and reads -93.2 and -92.0 dBc
+       at tt, 6.8 and 5.2 dB below the transistors, so the 6 dB aim is
+       missed by 0.8 dB at 1 kHz. The block simulation costs about 100 CPU s a run and CI runs
+       the model without it, so this part stays open.
    * - R9
      - The settling bench drove int_bp's Cc1 from a stiff 10 kohm source,
        while in the filter out_lp is held by int_lp through C4 and dips when
@@ -247,10 +249,9 @@ that covers the whole run. The status column says what is true today.
      - settling and int_bp_settling, which print the dip and recovery of
        the held out_lp (``held_dip_mv``, ``held_recovery_us``), and
        ``settling_slow_hot_us``
-     - The bench is repaired and every settling row is met. The aim of 9.9 us
-       (10% margin) at ss, 1.08 V, 70 C is missed after three recorded
-       attempts, with 10.03 us on the extracted core (crossings record), so
-       that margin stays open.
+     - The bench is repaired and every settling row is met. The 9.9 us that
+       a 10% margin would leave at ss, 1.08 V, 70 C is not met (see R18), and
+       the three recorded attempts aimed at the 11 us of the row.
    * - R10
      - ota_dc measured ``ota`` only, and at ss, 1.08 V, 70 C the gain over the
        swing fell to 49.96 dB with the PMOS cascode 25 mV below vdsat at
@@ -291,10 +292,7 @@ that covers the whole run. The status column says what is true today.
        microvolt. The two configurations run at once.
      - the CI wall time in the README, and the offset record-length
        comparison in ``doc/offset_length.md``
-     - Open. The offset samples now take about 60 CPU minutes in all, but the
-       settling bench with its held int_lp (about 72) and range_change_cosim
-       (about 31) came in. The fresh-clone run of commit 7e50d5d took 40
-       minutes, partly on a machine shared with other simulations.
+     - Taken over by R17.
    * - R13
      - The datasheet took min and max over the CI corners only, quoted the
        hold-phase error as its largest sample, and had no integration section
@@ -341,3 +339,107 @@ that covers the whole run. The status column says what is true today.
      - Open. In the script as it stands, the two sinks are one finger each at a
        17.2 um pitch with one dummy at each end of their row, and no bench
        models a gradient between them.
+
+Review of the records and the range change
+------------------------------------------
+
+The work on R8 to R13 was reviewed by reading the changed circuits, benches,
+measurements and documents, by working the project's test generators through
+its measurements, by rerunning CI on a fresh clone, and by running the impulse
+bench under eight simulator settings. The status column says what is true
+today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 22 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R14
+     - The range-change rows passed with a clear that empties nothing,
+       because the pole fit after the change takes up the free response
+       that clear leaves. out_lp was not recorded.
+     - high
+     - range_change_cosim records out_lp and prints the residual of out_bp
+       and of out_lp from vcm at the end of the last p2 under clear, each
+       held by a row (within 2 mV and 4 mV).
+     - ``range_change_clear_bp_mv`` and ``range_change_clear_lp_mv`` at every
+       corner, and the tests of ``tools/range_change.py``, in which a clear
+       that empties nothing leaves 22 to 24 mV and fails both rows, and a
+       clear that never falls fails the measurement
+     - Repaired. Both rows are met at every corner in the fresh-clone CI
+       run of commit 2a73246, with out_bp -0.164 to -0.202 mV and out_lp
+       -0.395 to -1.095 mV from vcm.
+   * - R15
+     - The settling rows did not check their stimulus. A dead drive of Cc1
+       gave a step of 4.75 mV instead of 28.5 mV, and the measurement printed
+       3.47 us.
+     - medium
+     - The settling measurement refuses a record whose held int_lp is more
+       than 5 mV from vcm -150 mV or vcm +150 mV before the stretched phase,
+       or whose int_bp step is more than 10% from 150 mV times (Cin + Cc1)
+       over C2A, the range bank where it is switched in, and Cd, all read
+       from the netlist under test (27.6 mV at 1 kHz and 7.06 mV at 250 Hz
+       for the drawn core at tt).
+     - settling and int_bp_settling at every corner, and the tests of
+       ``tools/settling_time.py`` with a dead, a half and a reversed drive,
+       a step off by more than 10% in either copy, the other range's step
+       and a changed Cc1
+     - Repaired. Every settling and int_bp_settling record of the
+       fresh-clone CI run of commit 2a73246 passed the check. The shorter
+       settling record reads up to 0.19 us slower than the old one, for a
+       reason not yet found (see the failure notes).
+   * - R16
+     - The documents quoted what no run made: the crossings record named a
+       commit with uncommitted changes, the held dip and recovery named a
+       record that holds neither, and the 9.9 us aim was called missed after
+       three attempts that aimed at 11 us. The noise margin that R3 asked for
+       had no open item.
+     - medium
+     - Every figure in the README and the datasheet names its run. The
+       margins of R3 stand as open items below (R18).
+     - the README, the datasheet and this table against the runs they name
+     - Repaired for the figures quoted today. The README and the
+       datasheet name the fresh-clone CI run of commit 2a73246 or the record
+       that made each figure, and the crossings record is rerun (commit
+       74e2eae, with the settling rows after a start-up stall mended).
+   * - R17
+     - CI took 4460 s on 8 cores, about 400 CPU minutes, for the single-ended
+       filter alone, and a later machine may have two cores.
+     - high
+     - The 1 kHz whole-filter runs take 2 us steps with trtol 14 and marks
+       through the start-up, and each record is as long as its rows need:
+       the offset fit takes 20 cycles, the settling records 188.5 us with a
+       preset drive, the range change 100 cycles after the change, and the
+       model bench 40 cycles at 1 kHz. The longest benches start first, the
+       range change is a deck, and the unit tests run no simulator.
+     - the wall time and CPU minutes of a fresh-clone ``.ci/run`` in the
+       README, and the comparison runs in ``doc/simulator_settings.md`` and
+       ``doc/offset_length.md``
+     - Open. The fresh-clone run of commit 2a73246 took 2280 s
+       and 264 CPU minutes on 8 cores, against 30 minutes and 160 CPU
+       minutes. The six impulse runs alone took 95 CPU minutes, because the
+       200-cycle fits need about 4 CPU s a clock cycle, and the 250 Hz runs
+       of the impulse, range-change and model benches keep 0.1 us steps,
+       because 2 us moved their figures by up to 0.17 dB. chgtol and reltol
+       were tried as well and rejected. On two cores the run would take more
+       than the 120 minutes of CI.
+   * - R18
+     - No margin is left on noise, settling or supply. After the settling
+       repair ota_bp draws 1.6 uA and ota 0.8 uA, and supply, noise and
+       settling all sit within 10% of their limits.
+     - medium
+     - Restore the margins by design (each OTA at 0.85 uA or less, supply at
+       most 2.2 uA at tt, noise at most 180 uVrms and settling at most 9.9 us
+       at every corner and crossing).
+     - supply, noise_estimate and settling at every corner, and ``make
+       crossings``
+     - Open. In the fresh-clone CI run of commit 2a73246 the supply
+       current is 2.82 uA (tt), the noise estimate 190.2 uVrms (fast, 1 kHz)
+       and the settling time 10.19 us (ss, 1.08 V, 70 C, on the shorter
+       settling record). No design change has been tried for it yet. R3's
+       three recorded attempts aimed at the 11 us of the row.

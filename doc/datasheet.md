@@ -78,11 +78,11 @@ Edges are the rising edges of clk (25 us apart), counted from the first edge tha
 | rst_n falls | clear high, ready low and range_sel low at once |
 | rst_n rises | clear falls at the sixth rising edge, or a second clear follows if range_req is high |
 
-The sequence has been run with the whole filter on transistors and rieva_ctrl from its RTL through d_cosim (range_change_cosim, fresh-clone CI run of commit dd7cba7). At every corner clear lasted 4.00 periods, range_sel moved 3.30 periods after the request, out_bp stood 0.16 to 0.20 mV from vcm at the end of clear after a 150 mV tone at 1 kHz on vin, and the 250 Hz response that followed had an f0 error of +0.73 to +0.75% and a Q of 13.957 to 13.977 dB. A pulse on range_req that no rising edge samples is ignored. A pulse that one edge samples gives two changes, so range_sel returns to the level of range_req within one extended clear. After clear falls, out_bp rings by 0.6 to 1.1 mV (the fitted free response of the impulse runs), which falls by e^-4 within the ready count in both ranges.
+The sequence has been run with the whole filter on transistors and rieva_ctrl from its RTL through d_cosim (range_change_cosim, fresh-clone CI run of commit 2a73246). At every corner clear lasted 4.00 periods and range_sel moved 3.30 periods after the request. At the end of the last p2 under clear, after a 150 mV tone at 1 kHz on vin, out_bp stood -0.164 to -0.202 mV and out_lp -0.395 to -1.095 mV from vcm, where a clear that empties nothing would leave 22 to 24 mV. The 250 Hz response that followed, fitted over 100 cycles, had an f0 error of +0.716 to +0.742% and a Q of 13.960 to 13.977 dB. A pulse on range_req that no rising edge samples is ignored. A pulse that one edge samples gives two changes, so range_sel returns to the level of range_req within one extended clear. After clear falls, out_bp rings by 0.6 to 1.1 mV (the fitted free response of the impulse runs), which falls by e^-4 within the ready count in both ranges.
 
 ## Characteristics
 
-The figures are from the fresh-clone CI run of commit dd7cba7 (`signoff run signoff/rieva.toml` within `make test`) at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives), in both ranges where the range matters, and from the crossings record (`make crossings` on the same circuit, commit 25e0d77, `doc/crossings.md`). The rieva_ctrl flow figures are from `make -j 2 ctrl_flow` on commit 7e50d5d, because the flow failed in that CI run under the parallel make (see the failure notes). The view column says where each figure comes from:
+The figures are from the fresh-clone CI run of commit 2a73246 (`signoff run signoff/rieva.toml` within `make test`) at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives), in both ranges where the range matters, and from the crossings record (`make crossings` on commit 74e2eae, whose settling rows were rerun after the start-up stall that the commit mends, `doc/crossings.md`). The view column says where each figure comes from:
 
 - E: the whole filter on transistors, int_bp from its extracted layout and every other block from its schematic with junction areas and estimated wire loads.
 - S: one block from its schematic.
@@ -95,26 +95,28 @@ The over column says what min and max cover: C for the three CI corners, C+X for
 
 | parameter | min | typ (tt) | max | unit | view | over | notes |
 |---|---|---|---|---|---|---|---|
-| centre frequency, range_sel 0 | 999.26 | 999.77 | 999.89 | Hz | E | C | pole fit to 200 samples of the impulse response |
-| centre frequency, range_sel 1 | 251.86 | 251.87 | 251.88 | Hz | E | C | f0 error +0.75% at most |
-| Q | 4.985 | 5.043 (1 kHz), 4.995 (250 Hz) | 5.051 | | E | C | 13.954 to 14.067 dB |
-| centre gain | -0.024 | +0.022 (1 kHz), -0.005 (250 Hz) | +0.027 | dB | E | C | peak of the fitted transfer function |
-| f0 error after a range change to 250 Hz | +0.727 | +0.753 | +0.753 | % | D | C | range_change_cosim |
-| Q after a range change to 250 Hz | 13.957 | 13.975 | 13.977 | dB | D | C | range_change_cosim |
+| centre frequency, range_sel 0 | 999.27 | 999.72 | 999.90 | Hz | E | C | pole fit to 200 samples of the impulse response |
+| centre frequency, range_sel 1 | 251.84 | 251.86 | 251.86 | Hz | E | C | f0 error +0.744% at most |
+| Q | 4.991 | 5.046 (1 kHz), 4.996 (250 Hz) | 5.055 | | E | C | 13.964 to 14.074 dB |
+| centre gain | -0.014 | +0.024 (1 kHz), -0.002 (250 Hz) | +0.032 | dB | E | C | peak of the fitted transfer function |
+| f0 error after a range change to 250 Hz | +0.716 | +0.735 | +0.742 | % | D | C | range_change_cosim, 100 cycles fitted |
+| Q after a range change to 250 Hz | 13.960 | 13.969 | 13.977 | dB | D | C | range_change_cosim, 100 cycles fitted |
+| out_bp minus vcm at the end of clear | -0.202 | -0.164 | -0.164 | mV | D | C | after a 150 mV tone at 1 kHz |
+| out_lp minus vcm at the end of clear | -1.095 | -1.095 | -0.395 | mV | D | C | same instant |
 | supply current, iref included | 2.78 | 2.82 | 2.89 | uA | E | C+X | clocked at 40 kHz; the specification holds the typical figure |
 | input-referred noise, 20 Hz to 2 kHz, range_sel 0 | 151.9 | 167.0 | 191.4 | uVrms | E | C+X | estimate, see below; 190.2 at fast |
 | input-referred noise, 20 Hz to 2 kHz, range_sel 1 | 87.5 | 95.6 | 109.0 | uVrms | E | C+X | estimate |
-| output offset at the end of p2 | 0.455 | 0.490 (mean) | 0.514 | mV | E | S | 30 mismatch samples at tt, sigma 0.016 mV, mean plus 3 sigma 0.537 mV |
-| hold-phase error on out_bp during p1, mean plus and minus 3 sigma | -11.5 | -0.98 (mean) | +9.5 | mV | E | S | same 30 samples, sigma 3.5 mV, largest sample -8.5 mV |
-| integrator settling to 0.1% | 6.76 | 8.12 (1 kHz), 8.22 (250 Hz) | 10.03 | us | E | C+X | 150 mV steps on every input branch, Cc1 driven by a held int_lp; 10.03 us at ss, 1.08 V, 70 C |
+| output offset at the end of p2 | 0.453 | 0.486 (mean) | 0.514 | mV | E | S | 30 mismatch samples at tt, fitted to 20 cycles, sigma 0.016 mV, mean plus 3 sigma 0.535 mV |
+| hold-phase error on out_bp during p1, mean plus and minus 3 sigma | -11.5 | -0.97 (mean) | +9.5 | mV | E | S | same 30 samples, sigma 3.5 mV, largest sample -8.5 mV |
+| integrator settling to 0.1% | 6.43 | 8.19 (1 kHz), 8.21 (250 Hz) | 10.19 | us | E | C+X | 150 mV steps on every input branch, Cc1 driven by a held int_lp; 10.19 us at ss, 1.08 V, 70 C |
 | OTA DC gain, output at vcm | 57.9 | 71.6 (ota), 70.5 (ota_bp) | 73.3 | dB | S | C+X | worse of the two amplifiers at min |
 | OTA DC gain, output 0.50 to 0.80 V | 53.6 | 70.2 (ota), 69.3 (ota_bp) | 72.8 | dB | S | C+X | 53.6 dB at ss, 1.08 V, 70 C |
 | vds minus vdsat at 0.80 V, folding source and PMOS cascode | -12.6 | +4.6 | | mV | S | C+X | worst device of both amplifiers |
 | OTA phase margin, worst feedback configuration | 82.3 | 84.7 | | deg | S | C+X | both OTAs, both phases |
 | switch on-resistance, 0.45 to 0.85 V | | 7.2 | 35.7 | kohm | S | C+X | |
-| clock non-overlap | 10.23 | 16.78 | | ns | S | C+X | clk duty 45 to 55%; 10.23 ns at ff, 1.32 V, 0 C |
-| Q of the model minus Q of the transistors | +0.015 | +0.018 (1 kHz), +0.016 (250 Hz) | +0.030 | dB | M, E | C | both from the pole fit to 120 cycles of their own impulse runs |
-| THD at 300 mVpp and f0, model | -111.1 | -108.5 (1 kHz), -111.1 (250 Hz) | -86.8 | dBc | M | C | the model, see below; -86.8 dBc at fast, 1 kHz |
+| clock non-overlap | 10.19 | 16.74 | | ns | S | C+X | clk duty 45 to 55%; 10.19 ns at ff, 1.32 V, 0 C |
+| Q of the model minus Q of the transistors | +0.009 | +0.021 (1 kHz), +0.009 (250 Hz) | +0.025 | dB | M, E | C | both from the pole fit to 40 cycles (1 kHz) or 120 cycles (250 Hz) of their own impulse runs |
+| THD at 300 mVpp and f0, model | -111.1 | -108.5 (1 kHz), -111.1 (250 Hz) | -86.8 | dBc | M | C | the model without the switch charge, as CI runs it, see below; -86.8 dBc at fast, 1 kHz |
 | THD at 300 mVpp and f0, transistors | -86.8 | -86.4 (1 kHz), -86.8 (250 Hz) | -82.2 | dBc | E | tt and ss, 1.08 V, 70 C | `make swing`, int_bp from its schematic, see below |
 | rieva_ctrl bench failures | | 0 of 9634 checks | | | L | | |
 | rieva_ctrl outputs unknown after reset | | 0 | | | L | | |
@@ -127,7 +129,7 @@ The offset is measured at the end of p2, where C3 has removed the OTA offset. Du
 
 ### Settling
 
-Each integrator is stepped in a stretched integration phase of 62.5 us, once up and once down, with every input branch moved by 150 mV (the peak of a 300 mVpp swing) so that their charges add. int_bp's Cc1 branch is driven, as in the filter, by an int_lp that holds 150 mV on out_lp with its C4, range bank and pin load. When Cc1 connects, out_lp dips by 79 to 86 mV and recovers to within 0.15 mV in 6.0 to 8.1 us (crossings record), and int_bp settles to 0.1% of its step in at most 10.03 us, at ss, 1.08 V, 70 C. That meets the 11 us of the row but not the 9.9 us that a 10% margin would leave. int_lp settles in at most 5.2 us.
+Each integrator is stepped in a stretched integration phase of 62.5 us, once up and once down, with every input branch moved by 150 mV (the peak of a 300 mVpp swing) so that their charges add. int_bp's Cc1 branch is driven, as in the filter, by an int_lp that holds 150 mV on out_lp with its C4, range bank and pin load. The bench presets that int_lp's C2 in the period before the step through a switch that opens before the measurement, and the measurement refuses a record whose held level is more than 5 mV off or whose int_bp step is more than 10% from what the netlist's capacitors make (27.6 mV at 1 kHz and 7.09 mV at 250 Hz). When Cc1 connects, out_lp dips by 78.5 to 86.3 mV and recovers to within 0.15 mV in 5.96 to 8.15 us, and int_bp settles to 0.1% of its step in at most 10.19 us, at ss, 1.08 V, 70 C (fresh-clone CI run of commit 2a73246, at the three corners and at ss, 1.08 V, 70 C). That meets the 11 us of the row but not the 9.9 us that a 10% margin would leave. int_lp settles in at most 5.07 us.
 
 ### Q against OTA gain
 
@@ -148,7 +150,7 @@ One point was checked on transistors (`make gain_check`, commit 443a57f, tt, 1 k
 
 ### Noise
 
-The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `tools/noise_estimate.py` counts the kT/C charge left by every switch that opens, with the capacitances read from the netlist under test (int_bp extracted), and folds each OTA's `.noise` spectrum at the 40 kHz clock. Every source is taken through the filter's transfer to out_bp at the end of p2 and referred to the input. The estimate leaves out the OTA's response while a switch opens, which puts it about 1 to 1.6 uVrms low at the fast corner. The largest terms at the fast corner in the 1 kHz range, the worst CI case (fresh-clone CI run of commit dd7cba7), are:
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `tools/noise_estimate.py` counts the kT/C charge left by every switch that opens, with the capacitances read from the netlist under test (int_bp extracted), and folds each OTA's `.noise` spectrum at the 40 kHz clock. Every source is taken through the filter's transfer to out_bp at the end of p2 and referred to the input. The estimate leaves out the OTA's response while a switch opens, which puts it about 1 to 1.6 uVrms low at the fast corner. The largest terms at the fast corner in the 1 kHz range, the worst CI case (fresh-clone CI run of commit 2a73246, the same figures as in the earlier runs), are:
 
 | source | uVrms |
 |---|---|
@@ -170,7 +172,7 @@ int_lp's OTA terms are the largest, because int_lp carries no noise load and its
 
 ### Crossings
 
-Each block's shortest bench was also run at the crossings of the operating range (`make crossings` on commit 25e0d77, int_bp extracted, table in `doc/crossings.md`): ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, ss at 1.32 V and 0 C, and the passives against the transistors (ff with worst-case passives, ss with best-case passives). Every row was met. The worst figures were a settling time of 10.03 us and an OTA gain over the swing of 53.6 dB, both at ss, 1.08 V, 70 C, a noise estimate of 191.4 uVrms at ff, 1.08 V, 70 C, a supply current of 2.89 uA at ff, 1.32 V, 70 C with worst-case passives, and a clock non-overlap of 10.23 ns at ff, 1.32 V, 0 C.
+Each block's shortest bench was also run at the crossings of the operating range (`make crossings` on commit 74e2eae, its settling rows rerun after a start-up stall, int_bp extracted, table in `doc/crossings.md`): ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, ss at 1.32 V and 0 C, and the passives against the transistors (ff with worst-case passives, ss with best-case passives). Every row was met. The worst figures were a settling time of 10.19 us and an OTA gain over the swing of 53.6 dB, both at ss, 1.08 V, 70 C, a noise estimate of 191.4 uVrms at ff, 1.08 V, 70 C, a supply current of 2.89 uA at ff, 1.32 V, 70 C with worst-case passives, and a clock non-overlap of 10.19 ns at ff, 1.32 V, 0 C.
 
 ### Distortion
 
@@ -188,8 +190,10 @@ The whole filter was run on transistors with a sine at f0 (`make swing` on the c
 | model | tt | 1 kHz | 300 | -108.5 | | |
 | model | tt | 1 kHz | 600 | -98.3 | | |
 | model | tt | 250 Hz | 300 | -111.1 | | |
+| model with the switch charge | tt | 1 kHz | 300 | -93.2 | -93.2 | -119.8 |
+| model with the switch charge | tt | 250 Hz | 300 | -92.0 | -92.0 | -124.3 |
 
-Both ranges give the same distortion, and the second harmonic dominates. It grows by about 5 dB from 150 to 300 mVpp and by about 3 dB from 300 to 600 mVpp. The model reads 22 to 25 dB lower at 300 mVpp and below, because its only nonlinearity is the OTA gain against the output level. With every switch of a copy of the swing deck replaced by an ideal 10 kohm switch, the transistors read -108.7 dBc (tt, 1 kHz, 300 mVpp, 10 ms), the model's level. Replacing one group of switches at a time points to the channel charge of int_lp's summing-node reset switch. When it opens at the end of p2, part of its charge reaches int_lp's summing node through Cc2 and the on-resistance of the switch that samples out_bp, and that resistance depends on out_bp. With only int_lp's reset switch left real, the deck read -88.6 dBc, and with the out_bp sampling switch of int_lp ideal and everything else real, -102.6 dBc. The switch from C2 to sum adds a smaller part (-98.1 dBc alone). The cap_cmim model has no voltage coefficient, and neither the junction capacitance, the range bank, the clock rate nor the OTA changed the figure. The model does not include this charge yet, so the specification's stretch row, which is judged on the model, is met by a figure about 22 dB better than the transistors. Both meet the -55 dBc of the row. The model's THD against amplitude in both ranges (`make model_plots`, commit e73f517, circuit before the changes of commit 31fa10a):
+Both ranges give the same distortion, and the second harmonic dominates. It grows by about 5 dB from 150 to 300 mVpp and by about 3 dB from 300 to 600 mVpp. The model reads 22 to 25 dB lower at 300 mVpp and below, because its only nonlinearity is the OTA gain against the output level. With every switch of a copy of the swing deck replaced by an ideal 10 kohm switch, the transistors read -108.7 dBc (tt, 1 kHz, 300 mVpp, 10 ms), the model's level. Replacing one group of switches at a time points to the channel charge of int_lp's summing-node reset switch. When it opens at the end of p2, part of its charge reaches int_lp's summing node through Cc2 and the on-resistance of the switch that samples out_bp, and that resistance depends on out_bp. With only int_lp's reset switch left real, the deck read -88.6 dBc, and with the out_bp sampling switch of int_lp ideal and everything else real, -102.6 dBc. The switch from C2 to sum adds a smaller part (-98.1 dBc alone). The cap_cmim model has no voltage coefficient, and neither the junction capacitance, the range bank, the clock rate nor the OTA changed the figure. The model carries this charge as a table of charge against out_bp level (LP_CHARGE_TABLE), taken from a block simulation of int_lp driven by int_bp while out_bp is stepped through seven levels from -150 to +150 mV about vcm (`make model_charge`), and then reads -93.2 dBc (1 kHz) and -92.0 dBc (250 Hz) at tt, 300 mVpp, 6.8 and 5.2 dB below the transistors (`make model_charge` on commit 2a73246). The rest of the gap is likely the Cc1 plate, which the block simulation drives from a source while in the filter it meets out_lp in p2. The block simulation costs about 100 CPU s a run, so CI runs the model with the table at zero, and the specification's stretch row, which is judged on the model, is met by a figure about 22 dB better than the transistors. Both meet the -55 dBc of the row. The model's THD against amplitude in both ranges (`make model_plots`, commit e73f517, circuit before the changes of commit 31fa10a):
 
 ![THD of the model against amplitude](plots/model_thd.png)
 
@@ -204,9 +208,10 @@ Both ranges give the same distortion, and the second harmonic dominates. It grow
 | CP_SUM_A, CP_INM_A, CP_SUM_B, CP_INM_B | everything else on the summing node and on inm, with the OTA input capacitance | the netlist and an ac run of each OTA |
 | BP_GAIN_TABLE, LP_GAIN_TABLE | gain in dB against output level minus vcm, 17 levels from 0.45 to 0.85 V | the ota_dc servo circuit of each OTA |
 | BP_OFFSET, LP_OFFSET | input offset at vcm | the same circuit |
+| LP_CHARGE_TABLE | charge that int_lp takes in each integration besides Cc2 times out_bp, in fC, against out_bp minus vcm | the block simulation of `tools/lp_switch_charge.py` in `make model_charge`; zero in CI |
 | FINITE_GAIN_INSENSITIVE | 0 for plain integrators, for comparison only | |
 
-The model bench (`tools/model_bench.py`) simulates these blocks at the corner of the run, runs the model in Icarus and the whole filter on transistors with the same impulse, and fits both with the project's pole fit. The defaults in the model file are nominal values for use without CI. A chip-level simulation should take the parameters of a model bench run at its corner (the run folder holds them as `model/model_params.svh`).
+The model bench (`tools/model_bench.py`) simulates these blocks at the corner of the run, runs the model in Icarus and the whole filter on transistors with the same impulse, and fits both with the project's pole fit, over 40 cycles at 1 kHz (2 us steps) and 120 cycles at 250 Hz (0.1 us steps). The defaults in the model file are nominal values for use without CI. A chip-level simulation should take the parameters of a model bench run at its corner (the run folder holds them as `model/model_params.svh`).
 
 ## Range-control logic
 
@@ -226,11 +231,11 @@ int_bp is drawn by `layout/int_bp.tcl` from the kit's device generators and meas
 
 ![drawn int_bp](plots/int_bp_layout.png)
 
-The core passes the kit's KLayout DRC with zero errors and matches its schematic in LVS. The project's own script measures LU.b (worst distance from N+ to a substrate tie 2.455 um against 20 um) and the wide-metal spacing rules, with zero violations (fresh-clone CI run of commit dd7cba7).
+The core passes the kit's KLayout DRC with zero errors and matches its schematic in LVS. The project's own script measures LU.b (worst distance from N+ to a substrate tie 2.455 um against 20 um) and the wide-metal spacing rules, with zero violations (fresh-clone CI run of commit 2a73246).
 
 ## Impulse response and transfer function
 
-The plots show out_bp sampled at the end of p2 after a single 150 mV input sample with the fitted pole pair, and the magnitude of the fitted transfer function. They are written by `make filter` from the whole filter at tt with int_bp extracted, here from a fresh clone of commit 7e50d5d with an empty HOME.
+The plots show out_bp sampled at the end of p2 after a single 150 mV input sample with the fitted pole pair, and the magnitude of the fitted transfer function. They are written by `make filter` from the whole filter at tt with int_bp extracted, here from a fresh clone of commit 2a73246 with an empty HOME.
 
 ![impulse response and transfer, 1 kHz range, tt](plots/impulse_1khz_tt.png)
 
@@ -242,6 +247,6 @@ The plots show out_bp sampled at the end of p2 after a single 150 mV input sampl
 - The input-referred noise is an estimate from kT/C and OTA .noise folded at the clock rate, because ngspice has no periodic noise analysis.
 - out_bp is valid only at the end of p2. During p1 it carries the OTA offset of int_bp, up to about 10 mV.
 - The settling steps starve the PMOS cascodes of both OTAs for a short time (down to 0.01 nA at the slow corner). The settling rows are met with that recovery included.
-- The real-number model leaves out the signal-dependent channel charge of int_lp's summing-node reset switch, so its THD is about 22 dB better than the transistors at 300 mVpp (-108.5 against -86.4 dBc, tt, 1 kHz).
+- As CI runs it, the real-number model leaves out the signal-dependent channel charge of int_lp's summing-node reset switch, so its THD is about 22 dB better than the transistors at 300 mVpp (-108.5 against -86.4 dBc, tt, 1 kHz). With the charge from its block simulation (`make model_charge`) it is 6.8 dB (1 kHz) and 5.2 dB (250 Hz) below the transistors at tt.
 - In the drawn core the C2 units surround the branch capacitors from above and from the sides only, so the two groups share a centroid across the array but not from top to bottom.
 - The hold slack of rieva_ctrl at the fast corner is small (about 0.1 ns beyond the 0.1 ns clock uncertainty), because the block has no clock skew to absorb and the flow repairs hold only to its margin.

@@ -97,7 +97,7 @@ With Cc1 of int_bp driven by an int_lp in its hold phase instead of a 10 kohm so
 After attempt 2 the output of int_bp itself decayed with a time constant of 1.3 us, so int_bp needed more gm as well. Attempt 3 is kept. It raises the supply current to 2.82 uA and the worst noise estimate to 188.1 uVrms (fast, 1 kHz), both on the schematic, because int_lp's amplifier now samples its noise without the load.
 
 ## Held int_lp in the settling bench
-The first held int_lp started with its C2 and range bank charged by initial conditions and never cleared. Its output ran to the supply during start-up, before the bias was up, and stayed there. The driving int_lp now leaves clear at 25 us and integrates a constant input for a set number of samples. The first count missed the two samples that the stretched p1 removes, and the held level was 130 mV instead of 150 mV. The count is now 12.
+The first held int_lp started with its C2 and range bank charged by initial conditions and never cleared. Its output ran to the supply during start-up, before the bias was up, and stayed there. The driving int_lp now leaves clear at 25 us and integrates a constant input for a set number of samples. The first count missed the two samples that the stretched p1 removes, and the held level was 130 mV instead of 150 mV. The count was then 12, until the preset below replaced the integration.
 
 ## Range change with rieva_ctrl in standard cells
 The first range_change bench ran rieva_ctrl as its Yosys netlist in the kit's standard cells (76 cells, 980 MOS against the filter's 171) beside the whole filter. At ngspice's default charge tolerance the flip-flop latches flipped with their clock steady, and clear fell at 87.5 us instead of 175 us. With chgtol=1e-15 the logic followed the RTL, but three tt runs stopped with 'timestep too small' 3 ns into a clk edge (at 362.5 and 550.0 us on the clock generator's clkn, and at 737.5 us on clear). A 1 ms piece of the run took 441 s of CPU with the cells against 95.5 s with sources (default options), and about 1400 s against 158 s with chgtol=1e-15, so a whole 5.86 ms run would take about 2.3 CPU hours. The partial records show the logic acting as its RTL does (clear for 4.000 periods, range_sel 3.300 periods after the request, out_bp -0.187 mV from vcm at the end of clear). The sign-off therefore runs rieva_ctrl from its RTL in Icarus Verilog through d_cosim (range_change_cosim), which costs about 6% of the run and gives the same clear and range_sel edges within 0.5 ns and out_bp at the end of each p2 within 7 uV of the partial gate-level record at tt. The gate-level deck is kept as `make range_change_gates`, with rshunt=1e12 added, and no run of it has reached the impulse yet. Because the cells cost more than a fifth of the run, the other whole-filter benches keep their sources for range_sel and clear.
@@ -109,4 +109,27 @@ The bench clock covered 30 ms while the 250 Hz swing run lasted 40 ms, and a pla
 To take the switch junctions out of a copy of the swing deck, their areas were set to zero, and the result did not move. The kit's sg13_lv wrapper computes the areas from the width when as and ad are at most 1e-50, so the junctions were still there. The experiment was rerun with 1e-40 (-86.19 against -86.43 dBc), which showed that the junctions are not the cause.
 
 ## Model and transistors disagree on distortion
-The model's THD at 300 mVpp is 22 dB below the transistors' (-108.5 against -86.4 dBc, tt, 1 kHz). Ideal-switch experiments traced the difference to the channel charge of int_lp's summing-node reset switch, which divides through Cc2 and the signal-dependent on-resistance of the switch that samples out_bp. A first model term took the charge that int_lp's switches leave on its summing node per cycle, from a block simulation of the filter with int_lp's input held at nine DC levels from 0.45 to 0.85 V, as a table against out_bp. It moved the model's THD at tt, 300 mVpp, from -108.5 to -95.1 dBc (1 kHz) and from -111.1 to -94.1 dBc (250 Hz), still 8 dB below the transistors, with model_q_diff_db at +0.018 and +0.016 dB (model_thd and model at tt on a copy of the project). The block simulation held out_bp at a stiff source, where in the filter it is int_bp's output, which moves during p2, and that is the likely rest. It doubled the time of both model benches and was run at tt only, so it is not in the sign-off yet, and the model still lacks the term.
+The model's THD at 300 mVpp is 22 dB below the transistors' (-108.5 against -86.4 dBc, tt, 1 kHz). Ideal-switch experiments traced the difference to the channel charge of int_lp's summing-node reset switch, which divides through Cc2 and the signal-dependent on-resistance of the switch that samples out_bp. A first model term took the charge that int_lp's switches leave on its summing node per cycle, from a block simulation of the filter with int_lp's input held at nine DC levels from 0.45 to 0.85 V, as a table against out_bp. It moved the model's THD at tt, 300 mVpp, from -108.5 to -95.1 dBc (1 kHz) and from -111.1 to -94.1 dBc (250 Hz), still 8 dB below the transistors, with model_q_diff_db at +0.018 and +0.016 dB (model_thd and model at tt on a copy of the project). The block simulation held out_bp at a stiff source, where in the filter it is int_bp's output, which moves during p2, and that is the likely rest. It doubled the time of both model benches and was run at tt only, so it was not put in the sign-off.
+
+The term is now in the model as a table of charge against out_bp level (LP_CHARGE_TABLE), from a block simulation in which int_bp drives int_lp's sampling switch through its own output while out_bp is stepped through seven levels from -150 to +150 mV about vcm. At tt, 300 mVpp, the model then reads -93.2 dBc (1 kHz) and -92.0 dBc (250 Hz), 6.8 and 5.2 dB below the transistor records (`make model_charge` on commit 2a73246), so the 6 dB aim is met at 250 Hz and missed by 0.8 dB at 1 kHz. The term moves the model's Q by less than 0.001 dB. Its block simulation takes about 100 CPU s a run, so it is run by `make model_charge` and CI runs the model without it. In the block simulation int_bp's Cc1 plate is driven from a source, where in the filter it meets out_lp in p2, which is the likely rest of the difference.
+
+## Start-up stalls with 2 us steps
+With the step limit of the whole-filter runs raised from 0.1 to 2 us and trtol 14, three of six offset mismatch samples stopped at 2.3 us with 'timestep too small' on the clock generator's clkn, while the bias and the clock generator came up from empty nodes (offset, tt, commit 9ad51b6 with the new settings). A 0.1 us limit with trtol 14 and a 2 us limit with trtol 7 both passed the start-up of the same sample, and 0.5 us with trtol 14 failed. The bench clock now carries flat PWL corners every 250 ns through its first two periods, which hold the steps short there, and the three samples then passed. The settling clock has the same kind of marks inside its stretched phases, and its first p1 lasts 1 us, because an idle clk at the start also stalled int_bp_settling at 1.5 us.
+
+## 2 us steps in the 250 Hz range
+On the 1 kHz range a 2 us step limit with trtol 14 moved Q by at most 0.0034 dB, f0 by 0.007% and the centre gain by 0.005 dB at tt, slow and fast (impulse, against 0.1 us runs of commit 9ad51b6). On the 250 Hz range, whose loop coefficients are four times smaller, the same setting moved the centre gain to +0.156 dB and Q to 14.149 dB at slow, with eight to twenty times the fit residual, and f0 by 0.08% at tt. The range change's fit after the change read Q from 13.44 to 14.25 dB over 80 to 200 fitted cycles, and the model bench's 120-cycle fit moved q_diff_db by up to 0.18 dB. The 250 Hz runs of the impulse, range-change and model benches keep the 0.1 us limit, with trtol 14, which alone moved nothing (range change at tt, Q within 0.003 dB and f0 within 0.003%). Two more settings were tried on the impulse bench at tt and rejected: chgtol=1e-13 moved the 250 Hz Q by +0.054 dB and its gain by +0.058 dB, and reltol=1e-3 moved them by +0.17 and +0.31 dB.
+
+## Comparison runs stopped by the run time limit
+The first reference runs of the impulse and settling benches were stopped by signoff's default limit of 30 minutes a run, at about 700 CPU s, because other simulations shared the cores (load 13 to 19 on 8 cores). The long benches now set minutes to 60 or 90, so that a machine with two cores shared by both configurations does not stop them.
+
+## Preset of the held int_lp
+The settling bench's held int_lp once integrated a constant input for 12 samples, which set the length of the whole record (480 us). An ideal switch that held the driving int_lp's C2 at vcm + 150 mV left its output at 0.5212 V instead of 0.500 V (tt, 1 kHz), and the new stimulus check refused the record, because the output had not recovered from the charge that C2 passed to it before the switch opened. Holding C2 at 150 mV from the output instead drove out_lp into the junctions at 250 Hz and pulled vcm below ground, because the holding amplifier cannot absorb C2 times 150 mV. The switch now stays relative to the output and an F source takes its current off the output again, and the held levels are within 1.1 mV of the intended level at every corner. With clk high from 0 us, the int_lp under test held a level 15 mV off and stepped by 7.3 and -41.2 mV instead of about 24 mV, because C3 had not yet stored the amplifier's offset, so the periods now start at 12.5 us and the bias starts within a p2.
+
+## Settling read slower on the shorter record
+On the 188.5 us record the settling rows read up to 0.19 us slower than on the 480 us record: 10.18 and 10.19 us against 10.03 and 9.995 us at ss, 1.08 V, 70 C, and 7.98 against 7.76 us at slow, 250 Hz (settling, circuit of commit 9ad51b6). Every int_bp step carries an extra -0.3 to -0.6 mV, so the copy stepped up moves less. Releasing int_bp's clear at 37.5 us instead of 100 us changed nothing, and the cause is not found. The shorter record is kept, because it is the slower one, and the 10% margin on settling stays open.
+
+## Range-change rows blind to clear
+The pole fit after the range change takes up whatever clear leaves as a free response with the same poles, so on the loop model of the measurement's tests a clear that empties nothing gave the same f0 error (0.539%) and Q (13.997 dB) as a working one. The bench now records out_lp and holds both outputs at the end of the last p2 under clear: out_bp is -0.16 to -0.20 mV and out_lp -0.39 to -1.10 mV from vcm on transistors, against 22 to 24 mV for a clear that empties nothing on the loop model.
+
+## Switch-charge block simulation
+The first block simulations of int_lp's switch charge forced out_bp, and then stepped it at the clock edge, so out_bp moved while int_lp's sampling switch was still closed after its summing node had been released, and the readings split by 8 fC with the direction of the step. Each level is now set 1 us into p1. Reading the charge from out_lp's step left 0.2 fC of the previous step in each reading, because out_lp has not fully settled at the end of p1, so the charge is read from the voltage across C2. At slow, 250 Hz, ngspice stopped at 2.77 us with 'timestep too small' on clkn, with a 2 or 1 us step limit, and the block simulation retries once with a 40 ns print step on that message alone.
