@@ -416,13 +416,16 @@ today.
        the offset fit takes 20 cycles, the settling records 188.5 us with a
        preset drive, the range change 100 cycles after the change, and the
        model bench 40 cycles at 1 kHz. The longest benches start first, the
-       range change is a deck, and the unit tests run no simulator.
+       range change is a deck, and the logic bench's passing runs moved from
+       the unit tests into the ctrl_bench bench (the unit tests keep short
+       Icarus runs of the model and of the bench's failure paths).
      - the wall time and CPU minutes of a fresh-clone ``.ci/run`` in the
        README, and the comparison runs in ``doc/simulator_settings.md`` and
        ``doc/offset_length.md``
      - Open. The fresh-clone run of commit 2a73246 took 2280 s
-       and 264 CPU minutes on 8 cores, against 30 minutes and 160 CPU
-       minutes. The six impulse runs alone took 95 CPU minutes, because the
+       and 264 CPU minutes on 8 cores, and that of commit c2b7bee, with the
+       offset fitted to 16 cycles, 2015 s and 241 CPU minutes, against 30
+       minutes and 160 CPU minutes. The six impulse runs alone took 95 CPU minutes, because the
        200-cycle fits need about 4 CPU s a clock cycle, and the 250 Hz runs
        of the impulse, range-change and model benches keep 0.1 us steps,
        because 2 us moved their figures by up to 0.17 dB. chgtol and reltol
