@@ -446,3 +446,10 @@ today.
        and the settling time 10.19 us (ss, 1.08 V, 70 C, on the shorter
        settling record). No design change has been tried for it yet. R3's
        three recorded attempts aimed at the 11 us of the row.
+   * - R19
+     - The pin table left out_lp's load and iref's accuracy open; a 1 pF
+       pad or 90 nA fails settling at ss, 1.08 V, 70 C.
+     - medium
+     - The pin table states both.
+     - the datasheet's pin table
+     - Documented; margin under R18.

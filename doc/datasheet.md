@@ -37,13 +37,13 @@ rieva_ctrl runs from the filter clock. It passes range_req through two flip-flop
 |---|---|---|---|
 | vdd, vss | rieva | supply | 1.08 to 1.32 V |
 | vcm | rieva | input | virtual ground near 0.65 V from a 10 kohm source, decoupled by 5.4 pF inside the IP |
-| iref | rieva | input | 100 nA sunk by the IP |
+| iref | rieva | input | 100 nA sunk by the IP. Every figure is measured at 100 nA, save the gain check at 2 uA under Q against OTA gain. At 90 nA, int_bp's settling at ss, 1.08 V, 70 C fails the 11 us row. |
 | clk | rieva, rieva_ctrl | input | 40 kHz, duty 45 to 55%, full swing with 10 ns edges |
 | vin | rieva | input | signal around vcm, 300 mVpp at f0 for 300 mVpp out |
 | range_sel | rieva input, rieva_ctrl output | | 0 selects 1 kHz, 1 selects 250 Hz, changed only while clear is high |
 | clear | rieva input, rieva_ctrl output | | high empties C2 and the range banks of both integrators |
 | out_bp | rieva | output | band-pass output, valid at the falling edge of p2_out, load up to 0.5 pF |
-| out_lp | rieva | output | low-pass output, unbuffered, for test |
+| out_lp | rieva | output | low-pass output, unbuffered, for test, load at most 0.1 pF. With a 1 pF pad, int_bp's settling at ss, 1.08 V, 70 C fails the 11 us row. |
 | p2_out | rieva | output | buffered p2 for the sampling clock of the next stage, load up to 0.5 pF |
 | rst_n | rieva_ctrl | input | asynchronous reset, active low, released on a rising edge of clk |
 | range_req | rieva_ctrl | input | requested range, asynchronous level |
