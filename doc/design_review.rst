@@ -429,8 +429,11 @@ today.
        200-cycle fits need about 4 CPU s a clock cycle, and the 250 Hz runs
        of the impulse, range-change and model benches keep 0.1 us steps,
        because 2 us moved their figures by up to 0.17 dB. chgtol and reltol
-       were tried as well and rejected. On two cores the run would take more
-       than the 120 minutes of CI.
+       were tried as well and rejected. The fresh-clone run of commit
+       2c70a8b, whose circuits and benches are those of c2b7bee, took 1163 s
+       and 137 CPU minutes on a later session's machine, within both aims,
+       so the cost moves with the machine by a factor of 1.76, and the aim
+       stays open until it holds on the slower machine too.
    * - R18
      - No margin is left on noise, settling or supply. After the settling
        repair ota_bp draws 1.6 uA and ota 0.8 uA, and supply, noise and
