@@ -63,7 +63,7 @@ The range change runs with rieva_ctrl acting. In range_change_cosim the whole fi
 
 Records kept outside CI: `make crossings` (commit 74e2eae, with the settling rows rerun after the start-up stall that the commit mends) met every row at the crossings of the operating range; the table is in `doc/crossings.md`. `make swing` fits the start-up of the pole pair with the harmonics on a clock that covers the run, and reads -86.4 dBc (1 kHz) and -86.8 dBc (250 Hz) at tt, 300 mVpp (circuit of commit 31fa10a, int_bp from its schematic). `make model_charge` runs the model with int_lp's switch charge from its block simulation: it reads -93.2 dBc (1 kHz) and -92.0 dBc (250 Hz) at tt, 300 mVpp (commit 2a73246), 6.8 and 5.2 dB below the transistor records, so the aim of 6 dB is met at 250 Hz and missed by 0.8 dB at 1 kHz. `make gain_check` is quoted in the datasheet.
 
-The open items, with their reasons, are listed in `signoff/pending`, which CI prints. It holds the fully differential version, which is not built yet. Findings that stay open are marked in `doc/design_review.rst`: the CI time (R17), the margins on noise, settling and supply (R18), the model's switch charge at 1 kHz and in CI, the cascode headroom at the top of the swing at 1.08 V and 70 C, the integration section of the datasheet, and the layout points of the drawn core.
+The open items, with their reasons, are listed in `signoff/pending`, which CI prints. It holds the parts not built yet: the fully differential version, the whole drawn macro, and the drawn and extracted int_lp, range banks, clock generator and bias, which run from their schematics. Findings that stay open are marked in `doc/design_review.rst`: the CI time (R17), the margins on noise, settling and supply (R18), the model's switch charge at 1 kHz and in CI, the cascode headroom at the top of the swing at 1.08 V and 70 C, the integration section of the datasheet, and the layout points of the drawn core.
 
 ## Use
 
