@@ -431,9 +431,11 @@ today.
        because 2 us moved their figures by up to 0.17 dB. chgtol and reltol
        were tried as well and rejected. The fresh-clone run of commit
        2c70a8b, whose circuits and benches are those of c2b7bee, took 1163 s
-       and 137 CPU minutes on a later session's machine, within both aims,
-       so the cost moves with the machine by a factor of 1.76, and the aim
-       stays open until it holds on the slower machine too.
+       and 137 CPU minutes on a later session's machine, and that of
+       d578572 1302 s and 154 CPU minutes on the same machine, within both
+       aims but within 10% of the CPU aim. The cost moves with the machine
+       and between runs, and the aim stays open until it holds with margin
+       on the slower machine too.
    * - R18
      - No margin is left on noise, settling or supply. After the settling
        repair ota_bp draws 1.6 uA and ota 0.8 uA, and supply, noise and

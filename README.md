@@ -53,7 +53,7 @@ The figures below come from `.ci/run` on a fresh clone of commit 2a73246 with an
 | bottom-plate delay (own row) | at least 5 ns | 11.9 ns | fast | met |
 | p2_out skew (own row) | at least -3 ns | +0.51 ns | fast | met |
 
-The run exited 0 with SIGNOFF PASS for both configurations and 351 unit tests passed. It took 2280 s (38 minutes) and 15865 CPU s (264 CPU minutes) on 8 cores, against the aims of 30 minutes and 160 CPU minutes, so that run missed both aims. Read from the CPU time of each simulator process while the run went on, the five largest benches were the six impulse runs (94.9 CPU minutes), the 30 offset samples (48.1), the model bench (39.1, most of it its three 250 Hz transistor runs), the range change (30.1) and the settling bench (22.5). At about 4 CPU s a clock cycle of the whole filter with the cores shared, the specification's 200-cycle fits at six corner-ranges take about 90 CPU minutes on their own. A 2 us step limit, which the 1 kHz runs now take, moved the 250 Hz figures (Q by 0.17 dB and gain by 0.16 dB at slow), so the 250 Hz runs keep 0.1 us. On a machine with two cores the same run would need more than 120 minutes. The comparison runs behind each setting and record length are in `doc/simulator_settings.md` and `doc/offset_length.md`, and the attempts in `doc/failures.md`. After that run the offset record was cut from 20 to 16 cycles (commit 74e2eae), which moves mean plus 3 sigma by less than 1 uV on the 14 samples compared, and the settling clock got marks through its start-up, after the settling bench stopped at its start at ss, 1.32 V, 0 C in the crossings record. A `.ci/run` on a fresh clone of commit c2b7bee, which holds both changes and these documents, with an empty HOME and nothing else running, then exited 0 with SIGNOFF PASS for both configurations, 351 unit tests passed and an offset mean plus 3 sigma of 0.536 mV. It took 2015 s (34 minutes) and 14444 CPU s (241 CPU minutes); its five largest benches took 87.3 (impulse), 39.0 (offset), 36.3 (model), 26.4 (range change) and 23.2 CPU minutes (settling). The commits after it change only documents. A `.ci/run` on a fresh clone of commit 2c70a8b, with an empty HOME and nothing else running, exited 0 with SIGNOFF PASS for both configurations, 351 unit tests passed and the worst figure of every row as in the table above, save the offset, 0.536 mV as in the run of commit c2b7bee. It took 1163 s (19 minutes) and 8202 CPU s (137 CPU minutes) on 8 cores, within both aims, on the machine of a later session: the same circuits and benches took 1.76 times less CPU than in the run of commit c2b7bee. The cost thus moves with the machine, and 137 CPU minutes leave 14% of the 160; on two cores of this speed the run would take at least 69 minutes.
+The run exited 0 with SIGNOFF PASS for both configurations and 351 unit tests passed. It took 2280 s (38 minutes) and 15865 CPU s (264 CPU minutes) on 8 cores, against the aims of 30 minutes and 160 CPU minutes, so that run missed both aims. Read from the CPU time of each simulator process while the run went on, the five largest benches were the six impulse runs (94.9 CPU minutes), the 30 offset samples (48.1), the model bench (39.1, most of it its three 250 Hz transistor runs), the range change (30.1) and the settling bench (22.5). At about 4 CPU s a clock cycle of the whole filter with the cores shared, the specification's 200-cycle fits at six corner-ranges take about 90 CPU minutes on their own. A 2 us step limit, which the 1 kHz runs now take, moved the 250 Hz figures (Q by 0.17 dB and gain by 0.16 dB at slow), so the 250 Hz runs keep 0.1 us. On a machine with two cores the same run would need more than 120 minutes. The comparison runs behind each setting and record length are in `doc/simulator_settings.md` and `doc/offset_length.md`, and the attempts in `doc/failures.md`. After that run the offset record was cut from 20 to 16 cycles (commit 74e2eae), which moves mean plus 3 sigma by less than 1 uV on the 14 samples compared, and the settling clock got marks through its start-up, after the settling bench stopped at its start at ss, 1.32 V, 0 C in the crossings record. A `.ci/run` on a fresh clone of commit c2b7bee, which holds both changes and these documents, with an empty HOME and nothing else running, then exited 0 with SIGNOFF PASS for both configurations, 351 unit tests passed and an offset mean plus 3 sigma of 0.536 mV. It took 2015 s (34 minutes) and 14444 CPU s (241 CPU minutes); its five largest benches took 87.3 (impulse), 39.0 (offset), 36.3 (model), 26.4 (range change) and 23.2 CPU minutes (settling). The commits after it change only documents. A `.ci/run` on a fresh clone of commit 2c70a8b, with an empty HOME and nothing else running, exited 0 with SIGNOFF PASS for both configurations, 351 unit tests passed and the worst figure of every row as in the table above, save the offset, 0.536 mV as in the run of commit c2b7bee. It took 1163 s (19 minutes) and 8202 CPU s (137 CPU minutes) on 8 cores, within both aims, on the machine of a later session: the same circuits and benches took 1.76 times less CPU than in the run of commit c2b7bee. A second `.ci/run` on the same machine, on a fresh clone of commit d578572 (a longer pending list), exited 0 with SIGNOFF PASS for both configurations and 351 unit tests passed, in 1302 s (22 minutes) and 9234 CPU s (154 CPU minutes). The cost thus moves with the machine and from run to run, and 154 CPU minutes lie within 10% of the 160, so R17 stays open; on two cores of this speed the run would take at least 77 minutes.
 
 The drawn core has its own configuration, `signoff/int_bp.toml`: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 192.7 x 172.0 um, int_bp settling alone in 7.98 to 8.21 us with its Cc1 driven by a held int_lp, the project's own kit-rule rows at zero, and the planted dropped-tie fault caught (12 LU.b violations).
 
