@@ -413,7 +413,7 @@ today.
      - high
      - The 1 kHz whole-filter runs take 2 us steps with trtol 14 and marks
        through the start-up, and each record is as long as its rows need:
-       the offset fit takes 20 cycles, the settling records 188.5 us with a
+       the offset fit takes 16 cycles, the settling records 188.5 us with a
        preset drive, the range change 100 cycles after the change, and the
        model bench 40 cycles at 1 kHz. The longest benches start first, the
        range change is a deck, and the logic bench's passing runs moved from
